@@ -1,0 +1,33 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -20 80 140 {}
+T {@symname} -70 -40 0 0 0.3 0.3 {}
+T {@name} -70 145 0 0 0.25 0.25 {}
+L 7 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=tail dir=in}
+T {tail} -75 -6 0 0 0.2 0.2 {}
+L 7 -100 20 -80 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=lop dir=in}
+T {lop} -75 14 0 0 0.2 0.2 {}
+L 7 -100 40 -80 40 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=lon dir=in}
+T {lon} -75 34 0 0 0.2 0.2 {}
+L 7 -100 60 -80 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=ifxp dir=out}
+T {ifxp} -75 54 0 0 0.2 0.2 {}
+L 7 -100 80 -80 80 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=ifxn dir=out}
+T {ifxn} -75 74 0 0 0.2 0.2 {}
+L 7 -100 100 -80 100 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=vdd dir=inout}
+T {vdd} -75 94 0 0 0.2 0.2 {}
+L 7 -100 120 -80 120 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=vss dir=inout}
+T {vss} -75 114 0 0 0.2 0.2 {}
