@@ -48,6 +48,8 @@ foreach phase 0 90 -1
   if $phase = 0
     meas tran gatehigh max v(xdut.lop) from=10n to=16n
     meas tran gatelow min v(xdut.lop) from=10n to=16n
+    set gateon = $&gatehigh
+    set gateoff = $&gatelow
   end
   write hg_{$run}.raw v(rfs) v(rf) v(ifp) v(ifn)
   destroy all
@@ -57,8 +59,8 @@ end
 alterparam rfamp = 0
 alterparam lo = 0
 alterparam held = 1
-alterparam gateon = $&gatehigh
-alterparam gateoff = $&gatelow
+alterparam gateon = $gateon
+alterparam gateoff = $gateoff
 reset
 
 * transconductor side at the RF, seen at the loaded switch drain

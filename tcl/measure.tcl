@@ -564,14 +564,20 @@ proc measure::compress {dir options} {
 
     set start [expr {$t0 + $compressed * $dwell + $hold}]
     set stop [expr {$t0 + ($compressed + 1) * $dwell}]
-    set levels {}
+    # switch drains and follower outputs
+    set drains {}
+    set outputs {}
     foreach plot [lrange $plots 0 1] {
-        foreach name {ifxp ifxn ifp ifn} {
-            lappend levels [plot_mean $plot $name $freq $start $stop]
+        foreach name {ifxp ifxn} {
+            lappend drains [plot_mean $plot $name $freq $start $stop]
+        }
+        foreach name {ifp ifn} {
+            lappend outputs [plot_mean $plot $name $freq $start $stop]
         }
     }
     return [list gain_ss_db [lindex $gains 0] p1db_dbm $p1db \
-            p1db_beyond_sweep $beyond if_min_v [smallest $levels]]
+            p1db_beyond_sweep $beyond if_min_v [smallest $drains] \
+            out_min_v [smallest $outputs]]
 }
 
 proc measure::idle {dir {options {}}} {

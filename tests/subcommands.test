@@ -141,9 +141,16 @@ foreach {name value tolerance} {
     } -match near -result [list $value $tolerance]
 }
 
+test compress-1.5 {if_min_v reads the switch drains and out_min_v the follower outputs} -body {
+    set result [figures {*}$sweep -steps 8]
+    set drains [dict get $result if_min_v]
+    set outputs [dict get $result out_min_v]
+    expr {$drains < 0.8 && $outputs > 0.9 && $outputs < 1.0}
+} -result 1
+
 test compress-1.3 {compress prints exactly its figures in order} -body {
     dict keys [figures {*}$sweep -steps 8]
-} -result {gain_ss_db p1db_dbm p1db_beyond_sweep if_min_v}
+} -result {gain_ss_db p1db_dbm p1db_beyond_sweep if_min_v out_min_v}
 
 test compress-1.4 {compression reached exactly at the last step} -body {
     list [figure p1db_beyond_sweep {*}$sweep -steps 6] \

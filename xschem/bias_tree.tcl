@@ -1,4 +1,4 @@
-ports {iref inout} {vbn out} {vbp out} {vg_hg out} {vg_hl out} {vdd inout} {vss inout}
+ports {iref inout} {vbn out} {vbp out} {vg_hg out} {vg_hl out} {vsw in} {vdd inout} {vss inout}
 
 # reference
 pmos m_ref {d=vbp g=vbp s=vdd b=vdd} {w=4u l=0.5u ng=1} "unit pmos diode, 50 uA"
@@ -10,23 +10,17 @@ pmos m_vbn_source {d=vbn g=vbp s=vdd b=vdd} {w=4u l=0.5u ng=1} "one unit, 50 uA"
 nmos m_vbn {d=vbn g=vbn s=vss b=vss} {w=2u l=0.5u ng=1} "unit nmos diode"
 cmim c_vbn {p=vbn m=vss} {w=15u l=15u} "0.34 pF, vbn is routed past the LO nets"
 
-# copy of the LO tap divider
-rhigh r_tap_top_1 {p=vdd m=tap_upper} {w=0.5u l=1.6u} "same cells as the LO tap divider, two in series for half the current"
-rhigh r_tap_top_2 {p=tap_upper m=switch_bias} {w=0.5u l=1.6u} "as r_tap_top_1"
-rhigh r_tap_bottom_1 {p=switch_bias m=tap_lower} {w=0.5u l=5u} "same cells as the LO tap divider"
-rhigh r_tap_bottom_2 {p=tap_lower m=vss} {w=0.5u l=5u} "as r_tap_bottom_1"
-
 # high-gain replica
 pmos m_hg_source {d=vg_hg g=vbp s=vdd b=vdd} {w=4u l=0.5u ng=1} "one unit, 50 uA per gm finger"
-nmos m_hg_cascode {d=vg_hg g=switch_bias s=hg_drain b=vss} {w=2u l=0.13u ng=1} "switch cell at the switch current density, holds the finger drain at the tail voltage"
+nmos m_hg_cascode {d=vg_hg g=vsw s=hg_drain b=vss} {w=5u l=0.13u ng=2} "switch cell near the switch current density on the switch-gate bias, holds the finger drain at the tail voltage"
 nmos m_hg_replica {d=hg_drain g=vg_hg s=vss b=vss} {w=10u l=0.13u ng=1} "one gm finger"
 cmim c_vg_hg {p=vg_hg m=vss} {w=15u l=15u} "0.34 pF, also the dominant pole of the replica loop"
 
 # high-linearity replica
 pmos m_hl_source {d=vg_hl g=vbp s=vdd b=vdd} {w=4u l=0.5u ng=1} "one unit, 50 uA per gm finger"
-nmos m_hl_cascode {d=vg_hl g=switch_bias s=hl_drain b=vss} {w=2u l=0.13u ng=1} "as m_hg_cascode"
+nmos m_hl_cascode {d=vg_hl g=vsw s=hl_drain b=vss} {w=5u l=0.13u ng=2} "as m_hg_cascode"
 nmos m_hl_replica {d=hl_drain g=vg_hl s=replica_source b=vss} {w=10u l=0.13u ng=1} "one gm finger"
-rppd r_replica {p=replica_source m=vss} {w=2u l=14.4u b=0} "one unit of r_degen, ten times its value for one of its ten fingers"
+rppd r_replica {p=replica_source m=vss} {w=2u l=12.2u b=0} "one unit of r_degen, ten times its value for one of its ten fingers"
 cmim c_vg_hl {p=vg_hl m=vss} {w=15u l=15u} "0.34 pF, also the dominant pole of the replica loop"
 
 # wire loads
@@ -34,4 +28,3 @@ cpara c_wire_iref {p=iref m=vss} {C=5f} "wire load"
 cpara c_wire_source {p=replica_source m=vss} {C=2f} "wire load"
 cpara c_wire_hg_drain {p=hg_drain m=vss} {C=2f} "wire load"
 cpara c_wire_hl_drain {p=hl_drain m=vss} {C=2f} "wire load"
-cpara c_wire_switch_bias {p=switch_bias m=vss} {C=3f} "wire load"

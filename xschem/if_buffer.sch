@@ -11,7 +11,7 @@ C {opin.sym} -400 120 0 0 {name=p4 lab=ifn}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=vbn}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=m_folp l=0.13u ng=20 m=1 w=40u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=m_folp l=0.13u ng=40 m=1 w=80u model=sg13_lv_nmos spiceprefix=X}
 N 20 -30 60 -30 {lab=vdd}
 C {lab_pin.sym} 60 -30 0 1 {name=l_m_folp_d lab=vdd}
 N -20 0 -60 0 {lab=ifxp}
@@ -20,8 +20,8 @@ N 20 30 60 30 {lab=ifp}
 C {lab_pin.sym} 60 30 0 1 {name=l_m_folp_s lab=ifp}
 N 20 0 60 0 {lab=vss}
 C {lab_pin.sym} 60 0 0 1 {name=l_m_folp_b lab=vss}
-T {wide for a low Vgs, so the follower works with its gate near 0.75 V at ss_cold} 150 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=m_foln l=0.13u ng=20 m=1 w=40u model=sg13_lv_nmos spiceprefix=X}
+T {wide and at 0.2 mA for a low Vgs, so the gain stays near 0.78 with its gate at 0.67 V at ss_cold} 150 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=m_foln l=0.13u ng=40 m=1 w=80u model=sg13_lv_nmos spiceprefix=X}
 N 540 -30 580 -30 {lab=vdd}
 C {lab_pin.sym} 580 -30 0 1 {name=l_m_foln_d lab=vdd}
 N 500 0 460 0 {lab=ifxn}
@@ -31,7 +31,7 @@ C {lab_pin.sym} 580 30 0 1 {name=l_m_foln_s lab=ifn}
 N 540 0 580 0 {lab=vss}
 C {lab_pin.sym} 580 0 0 1 {name=l_m_foln_b lab=vss}
 T {matched to m_folp} 670 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=m_sinkp l=0.5u ng=6 m=1 w=12u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=m_sinkp l=0.5u ng=4 m=1 w=8u model=sg13_lv_nmos spiceprefix=X}
 N 1060 -30 1100 -30 {lab=ifp}
 C {lab_pin.sym} 1100 -30 0 1 {name=l_m_sinkp_d lab=ifp}
 N 1020 0 980 0 {lab=vbn}
@@ -40,8 +40,8 @@ N 1060 30 1100 30 {lab=vss}
 C {lab_pin.sym} 1100 30 0 1 {name=l_m_sinkp_s lab=vss}
 N 1060 0 1100 0 {lab=vss}
 C {lab_pin.sym} 1100 0 0 1 {name=l_m_sinkp_b lab=vss}
-T {six unit fingers of the bias diode for 0.3 mA} 1190 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=m_sinkn l=0.5u ng=6 m=1 w=12u model=sg13_lv_nmos spiceprefix=X}
+T {four unit fingers of the bias diode for 0.2 mA} 1190 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=m_sinkn l=0.5u ng=4 m=1 w=8u model=sg13_lv_nmos spiceprefix=X}
 N 20 170 60 170 {lab=ifn}
 C {lab_pin.sym} 60 170 0 1 {name=l_m_sinkn_d lab=ifn}
 N -20 200 -60 200 {lab=vbn}

@@ -8,8 +8,9 @@ C {ipin.sym} -400 0 0 0 {name=p1 lab=lo}
 C {opin.sym} -400 40 0 0 {name=p2 lab=lop}
 C {opin.sym} -400 80 0 0 {name=p3 lab=lon}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=vbn}
-C {iopin.sym} -400 160 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -400 200 0 0 {name=p6 lab=vss}
+C {opin.sym} -400 160 0 0 {name=p5 lab=vsw}
+C {iopin.sym} -400 200 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -400 240 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=c_in m=1 w=60u l=60u model=cap_cmim spiceprefix=X}
 N 0 -30 40 -30 {lab=lo}
 C {lab_pin.sym} 40 -30 0 1 {name=l_c_in_p lab=lo}
@@ -36,12 +37,12 @@ C {lab_pin.sym} 1100 30 0 1 {name=l_m_cg_sink_s lab=vss}
 N 1060 0 1100 0 {lab=vss}
 C {lab_pin.sym} 1100 0 0 1 {name=l_m_cg_sink_b lab=vss}
 T {40 vbn units, pins the CG average at 2 mA} 1190 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=r_cg b=0 m=1 body=vss w=4u l=2.2u model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=r_cg b=0 m=1 body=vss w=4u l=2.1u model=rppd spiceprefix=X}
 N 0 170 40 170 {lab=vdd}
 C {lab_pin.sym} 40 170 0 1 {name=l_r_cg_p lab=vdd}
 N 0 230 40 230 {lab=cg_drain}
 C {lab_pin.sym} 40 230 0 1 {name=l_r_cg_m lab=cg_drain}
-T {160 ohm, 0.35 V fundamental at the gate in ss_hot} 150 140 0 0 0.2 0.2 {}
+T {153 ohm, 0.35 V fundamental at the gate in ss_hot, trimmed for equal gate amplitudes} 150 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 200 0 0 {name=c_cs m=1 w=26u l=26u model=cap_cmim spiceprefix=X}
 N 520 170 560 170 {lab=input}
 C {lab_pin.sym} 560 170 0 1 {name=l_c_cs_p lab=input}
@@ -105,29 +106,29 @@ N 0 830 40 830 {lab=lon}
 C {lab_pin.sym} 40 830 0 1 {name=l_c_lon_m lab=lon}
 T {0.94 pF, 2 % loss into the switch gate} 150 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 520 800 0 0 {name=r_lop b=0 m=1 body=vss w=0.5u l=2u model=rhigh spiceprefix=X}
-N 520 770 560 770 {lab=tap}
-C {lab_pin.sym} 560 770 0 1 {name=l_r_lop_p lab=tap}
+N 520 770 560 770 {lab=vsw}
+C {lab_pin.sym} 560 770 0 1 {name=l_r_lop_p lab=vsw}
 N 520 830 560 830 {lab=lop}
 C {lab_pin.sym} 560 830 0 1 {name=l_r_lop_m lab=lop}
 T {6.8 kohm, carries no DC} 670 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1040 800 0 0 {name=r_lon b=0 m=1 body=vss w=0.5u l=2u model=rhigh spiceprefix=X}
-N 1040 770 1080 770 {lab=tap}
-C {lab_pin.sym} 1080 770 0 1 {name=l_r_lon_p lab=tap}
+N 1040 770 1080 770 {lab=vsw}
+C {lab_pin.sym} 1080 770 0 1 {name=l_r_lon_p lab=vsw}
 N 1040 830 1080 830 {lab=lon}
 C {lab_pin.sym} 1080 830 0 1 {name=l_r_lon_m lab=lon}
 T {6.8 kohm, carries no DC} 1190 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 1000 0 0 {name=r_top b=0 m=1 body=vss w=1u l=3.6u model=rhigh spiceprefix=X}
 N 0 970 40 970 {lab=vdd}
 C {lab_pin.sym} 40 970 0 1 {name=l_r_top_p lab=vdd}
-N 0 1030 40 1030 {lab=tap}
-C {lab_pin.sym} 40 1030 0 1 {name=l_r_top_m lab=tap}
+N 0 1030 40 1030 {lab=vsw}
+C {lab_pin.sym} 40 1030 0 1 {name=l_r_top_m lab=vsw}
 T {divider top, 62 uA} 150 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 520 1000 0 0 {name=r_bottom b=0 m=1 body=vss w=1u l=9.6u model=rhigh spiceprefix=X}
-N 520 970 560 970 {lab=tap}
-C {lab_pin.sym} 560 970 0 1 {name=l_r_bottom_p lab=tap}
+N 520 970 560 970 {lab=vsw}
+C {lab_pin.sym} 560 970 0 1 {name=l_r_bottom_p lab=vsw}
 N 520 1030 560 1030 {lab=vss}
 C {lab_pin.sym} 560 1030 0 1 {name=l_r_bottom_m lab=vss}
-T {tap at 0.85 V} 670 940 0 0 0.2 0.2 {}
+T {vsw near 0.87 V, shared with the replica cascodes} 670 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1040 1000 0 0 {name=c_wire_input C=5f model=cparasitic spiceprefix=X}
 N 1040 970 1080 970 {lab=input}
 C {lab_pin.sym} 1080 970 0 1 {name=l_c_wire_input_p lab=input}

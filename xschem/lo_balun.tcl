@@ -1,4 +1,4 @@
-ports {lo in} {lop out} {lon out} {vbn in} {vdd inout} {vss inout}
+ports {lo in} {lop out} {lon out} {vbn in} {vsw out} {vdd inout} {vss inout}
 
 # input coupling
 cmim c_in {p=lo m=input} {w=60u l=60u} "5.4 pF, 12 ohm at 2.44 GHz"
@@ -6,7 +6,7 @@ cmim c_in {p=lo m=input} {w=60u l=60u} "5.4 pF, 12 ohm at 2.44 GHz"
 # common gate side
 nmos m_cg {d=cg_drain g=vdd s=input b=vss} {w=64u l=0.13u ng=16} "gm + gmb near 20 mS at 2 mA for the 50 ohm match"
 nmos m_cg_sink {d=input g=vbn s=vss b=vss} {w=80u l=0.5u ng=40} "40 vbn units, pins the CG average at 2 mA"
-rppd r_cg {p=vdd m=cg_drain} {w=4u l=2.2u} "160 ohm, 0.35 V fundamental at the gate in ss_hot"
+rppd r_cg {p=vdd m=cg_drain} {w=4u l=2.1u} "153 ohm, 0.35 V fundamental at the gate in ss_hot, trimmed for equal gate amplitudes"
 
 # common source side
 cmim c_cs {p=input m=cs_gate} {w=26u l=26u} "1 pF, 3 ns with the gate divider"
@@ -20,10 +20,10 @@ rppd r_cs {p=vdd m=cs_drain} {w=4u l=2.45u} "176 ohm, balances the amplitudes"
 # switch gate coupling and bias
 cmim c_lop {p=cg_drain m=lop} {w=25u l=25u} "0.94 pF, 2 % loss into the switch gate"
 cmim c_lon {p=cs_drain m=lon} {w=25u l=25u} "0.94 pF, 2 % loss into the switch gate"
-rhigh r_lop {p=tap m=lop} {w=0.5u l=2u} "6.8 kohm, carries no DC"
-rhigh r_lon {p=tap m=lon} {w=0.5u l=2u} "6.8 kohm, carries no DC"
-rhigh r_top {p=vdd m=tap} {w=1u l=3.6u} "divider top, 62 uA"
-rhigh r_bottom {p=tap m=vss} {w=1u l=9.6u} "tap at 0.85 V"
+rhigh r_lop {p=vsw m=lop} {w=0.5u l=2u} "6.8 kohm, carries no DC"
+rhigh r_lon {p=vsw m=lon} {w=0.5u l=2u} "6.8 kohm, carries no DC"
+rhigh r_top {p=vdd m=vsw} {w=1u l=3.6u} "divider top, 62 uA"
+rhigh r_bottom {p=vsw m=vss} {w=1u l=9.6u} "vsw near 0.87 V, shared with the replica cascodes"
 
 # wire loads
 cpara c_wire_input {p=input m=vss} {C=5f} "wire load"

@@ -8,7 +8,7 @@ cmim c_couple_b {p=rf m=gate_b} {w=26u l=26u} "1 pF, same divider for the smalle
 # transconductor
 nmos m_gm_a {d=tail g=gate_a s=source_a b=vss} {w=100u l=0.13u ng=10} "10 of 16 fingers, 50 uA each at gm/Id near 16"
 nmos m_gm_b {d=tail g=gate_b s=vss b=vss} {w=60u l=0.13u ng=6} "6 of 16 fingers, off in hl, 20log(16/10) = 4.1 dB"
-rppd r_degen {p=source_a m=vss} {w=2u l=14.4u b=0 m=10} "190 ohm, gm*Rs near 1.3 at 0.5 mA, sized for the step at the tail current"
+rppd r_degen {p=source_a m=vss} {w=2u l=12.2u b=0 m=10} "165 ohm, gm*Rs near 1.1 at 0.5 mA, sized for a 10.7 dB step at tt"
 nmos m_bypass {d=source_a g=higain s=vss b=vss} {w=240u l=0.13u ng=40} "3.6 ohm at ss_hot, vdd 1.08 V"
 
 # gate bias
@@ -24,7 +24,8 @@ pmos m_invert_p {d=higain g=hilin s=vdd b=vdd} {w=2u l=0.13u ng=1} "static level
 nmos m_invert_n {d=higain g=hilin s=vss b=vss} {w=1u l=0.13u ng=1} "static level"
 
 # bleed
-pmos m_bleed {d=tail g=gate_bleed s=vdd b=vdd} {w=24u l=0.5u ng=6} "six vbp units, 0.3 mA"
+pmos m_bleed_fixed {d=tail g=vbp s=vdd b=vdd} {w=16u l=0.5u ng=4} "four vbp units, 0.2 mA in both ranges, so the switches carry 0.3 mA in hl"
+pmos m_bleed {d=tail g=gate_bleed s=vdd b=vdd} {w=36u l=0.5u ng=9} "nine vbp units, 0.45 mA more in hg only, so the loads carry 0.15 mA"
 nmos m_bleed_on_n {d=gate_bleed g=higain s=vbp b=vss} {w=1u l=0.13u ng=1} "DC path only"
 pmos m_bleed_on_p {d=gate_bleed g=hilin s=vbp b=vdd} {w=1u l=0.13u ng=1} "DC path only"
 pmos m_bleed_off {d=gate_bleed g=higain s=vdd b=vdd} {w=1u l=0.13u ng=1} "pulls the bleed gate to vdd in hl"

@@ -31,13 +31,13 @@ C {lab_pin.sym} 580 30 0 1 {name=l_m_swn_s lab=tail}
 N 540 0 580 0 {lab=vss}
 C {lab_pin.sym} 580 0 0 1 {name=l_m_swn_b lab=vss}
 T {mirror of m_swp, drawn common-centroid with it} 670 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=r_loadp b=0 m=1 body=vss w=2u l=9.4u model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=r_loadp b=0 m=1 body=vss w=2u l=15.3u model=rppd spiceprefix=X}
 N 1040 -30 1080 -30 {lab=vdd}
 C {lab_pin.sym} 1080 -30 0 1 {name=l_r_loadp_p lab=vdd}
 N 1040 30 1080 30 {lab=ifxp}
 C {lab_pin.sym} 1080 30 0 1 {name=l_r_loadp_m lab=ifxp}
-T {1.3 kohm sets the gain with the tail gm; 2 um width for matching} 1190 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=r_loadn b=0 m=1 body=vss w=2u l=9.4u model=rppd spiceprefix=X}
+T {2.2 kohm with 0.1 to 0.2 mA a side, the bleed keeps the drop near 0.35 V} 1190 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=r_loadn b=0 m=1 body=vss w=2u l=15.3u model=rppd spiceprefix=X}
 N 0 170 40 170 {lab=vdd}
 C {lab_pin.sym} 40 170 0 1 {name=l_r_loadn_p lab=vdd}
 N 0 230 40 230 {lab=ifxn}

@@ -8,8 +8,8 @@ Thuvex rf_gm and bias_tree block testbench
 .param supply=1.2
 
 .options method=gear reltol=1e-4
-.include build/xschem/bias_tree.spice
-.include build/xschem/rf_gm.spice
+.include ../../build/xschem/bias_tree.spice
+.include ../../build/xschem/rf_gm.spice
 
 .param frf=2.44e9 range=0 lo_amp=0
 
@@ -20,17 +20,17 @@ iref iref 0 50u
 vhilin hilin 0 {range*supply}
 
 * device under test
-xtree iref vbn vbp vg_hg vg_hl vdd_tree 0 bias_tree
+xtree iref vbn vbp vg_hg vg_hl tap vdd_tree 0 bias_tree
 xgm rf tail hilin vg_hg vg_hl vbp vdd 0 rf_gm
 
-* switch pair stand-in, gates on a copy of the LO tap divider
+* switch pair stand-in, gates on a copy of the LO switch-gate divider
 vtail pair tail 0
 xswp ifxn lop pair 0 sg13_lv_nmos w=10u l=0.13u ng=5
 xswn ifxp lon pair 0 sg13_lv_nmos w=10u l=0.13u ng=5
-xloadp vdd ifxp 0 rppd w=2u l=9.4u b=0
-xloadn vdd ifxn 0 rppd w=2u l=9.4u b=0
-xtap_top vdd tap 0 rhigh w=0.5u l=1.6u b=0
-xtap_bottom tap 0 0 rhigh w=0.5u l=5u b=0
+xloadp vdd ifxp 0 rppd w=2u l=15.3u b=0
+xloadn vdd ifxn 0 rppd w=2u l=15.3u b=0
+xtap_top vdd tap 0 rhigh w=1u l=3.6u b=0
+xtap_bottom tap 0 0 rhigh w=1u l=9.6u b=0
 vlop lop tap dc 0 sin(0 {lo_amp} {frf} 0 0 0)
 vlon lon tap dc 0 sin(0 {lo_amp} {frf} 0 0 180)
 
