@@ -44,7 +44,7 @@ if2mhz: netlist build/if2mhz/.spiceinit
 	@mkdir -p runs
 	{ echo "# make if2mhz: benches/if2mhz.sp at tt, schematic netlists, then"; \
 	  echo "# tclsh tcl/measure.tcl if2mhz build/if2mhz/if2mhz.raw -settle 20e-9 -fif 2e6"; \
-	  echo "# commit $$(git rev-parse --short HEAD 2>/dev/null || echo none), $$(date -u +%Y-%m-%d)"; \
+	  echo "# source $$(git describe --always --dirty 2>/dev/null || echo unknown), $$(date -u +%Y-%m-%d)"; \
 	  cat build/if2mhz/figures.txt; } > runs/if2mhz.txt
 	cat runs/if2mhz.txt
 

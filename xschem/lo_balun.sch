@@ -37,12 +37,12 @@ C {lab_pin.sym} 1100 30 0 1 {name=l_m_cg_sink_s lab=vss}
 N 1060 0 1100 0 {lab=vss}
 C {lab_pin.sym} 1100 0 0 1 {name=l_m_cg_sink_b lab=vss}
 T {40 vbn units, pins the CG average at 2 mA} 1190 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=r_cg b=0 m=1 body=vss w=4u l=2.1u model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=r_cg b=0 m=1 body=vss w=4u l=2.05u model=rppd spiceprefix=X}
 N 0 170 40 170 {lab=vdd}
 C {lab_pin.sym} 40 170 0 1 {name=l_r_cg_p lab=vdd}
 N 0 230 40 230 {lab=cg_drain}
 C {lab_pin.sym} 40 230 0 1 {name=l_r_cg_m lab=cg_drain}
-T {153 ohm, 0.35 V fundamental at the gate in ss_hot, trimmed for equal gate amplitudes} 150 140 0 0 0.2 0.2 {}
+T {150 ohm, 0.35 V fundamental at the gate in ss_hot, trimmed to centre the offset over the corners} 150 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 200 0 0 {name=c_cs m=1 w=26u l=26u model=cap_cmim spiceprefix=X}
 N 520 170 560 170 {lab=input}
 C {lab_pin.sym} 560 170 0 1 {name=l_c_cs_p lab=input}

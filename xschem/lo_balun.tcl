@@ -6,7 +6,7 @@ cmim c_in {p=lo m=input} {w=60u l=60u} "5.4 pF, 12 ohm at 2.44 GHz"
 # common gate side
 nmos m_cg {d=cg_drain g=vdd s=input b=vss} {w=64u l=0.13u ng=16} "gm + gmb near 20 mS at 2 mA for the 50 ohm match"
 nmos m_cg_sink {d=input g=vbn s=vss b=vss} {w=80u l=0.5u ng=40} "40 vbn units, pins the CG average at 2 mA"
-rppd r_cg {p=vdd m=cg_drain} {w=4u l=2.1u} "153 ohm, 0.35 V fundamental at the gate in ss_hot, trimmed for equal gate amplitudes"
+rppd r_cg {p=vdd m=cg_drain} {w=4u l=2.05u} "150 ohm, 0.35 V fundamental at the gate in ss_hot, trimmed to centre the offset over the corners"
 
 # common source side
 cmim c_cs {p=input m=cs_gate} {w=26u l=26u} "1 pF, 3 ns with the gate divider"

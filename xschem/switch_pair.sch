@@ -43,12 +43,12 @@ C {lab_pin.sym} 40 170 0 1 {name=l_r_loadn_p lab=vdd}
 N 0 230 40 230 {lab=ifxn}
 C {lab_pin.sym} 40 230 0 1 {name=l_r_loadn_m lab=ifxn}
 T {matched to r_loadp, drawn interleaved} 150 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 200 0 0 {name=c_filter m=1 w=16u l=16u model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 200 0 0 {name=c_filter m=1 w=12u l=12u model=cap_cmim spiceprefix=X}
 N 520 170 560 170 {lab=ifxp}
 C {lab_pin.sym} 560 170 0 1 {name=l_c_filter_p lab=ifxp}
 N 520 230 560 230 {lab=ifxn}
 C {lab_pin.sym} 560 230 0 1 {name=l_c_filter_m lab=ifxn}
-T {0.39 pF across the loads puts the IF pole near 150 MHz} 670 140 0 0 0.2 0.2 {}
+T {0.22 pF across the 2.2 kohm loads puts the IF pole near 150 MHz} 670 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1040 200 0 0 {name=c_wtail C=8f model=cparasitic spiceprefix=X}
 N 1040 170 1080 170 {lab=tail}
 C {lab_pin.sym} 1080 170 0 1 {name=l_c_wtail_p lab=tail}
