@@ -41,11 +41,12 @@ build/%/.spiceinit:
 if2mhz: netlist build/if2mhz/.spiceinit
 	cd build/if2mhz && ngspice -b $(CURDIR)/benches/if2mhz.sp > ngspice.log 2>&1
 	tclsh tcl/measure.tcl if2mhz build/if2mhz/if2mhz.raw -settle 20e-9 -fif 2e6 > build/if2mhz/figures.txt
-	@mkdir -p runs
 	{ echo "# make if2mhz: benches/if2mhz.sp at tt, schematic netlists, then"; \
 	  echo "# tclsh tcl/measure.tcl if2mhz build/if2mhz/if2mhz.raw -settle 20e-9 -fif 2e6"; \
 	  echo "# source $$(git describe --always --dirty 2>/dev/null || echo unknown), $$(date -u +%Y-%m-%d)"; \
-	  cat build/if2mhz/figures.txt; } > runs/if2mhz.txt
+	  cat build/if2mhz/figures.txt; } > build/if2mhz/record.txt
+	@mkdir -p runs
+	cp build/if2mhz/record.txt runs/if2mhz.txt
 	cat runs/if2mhz.txt
 
 block-%: netlist build/block-%/.spiceinit
