@@ -30,7 +30,7 @@ Figures at the typical corner (tt, 1.2 V, 27 C) on the schematic netlists, from 
 | SSB noise figure, estimate (stretch) | 14.5 dB | 15.7 dB (ss_hot) | at most 14 dB |
 | LO return loss at the fundamental, 0 dBm drive | 6.5 dB | 6.3 dB (ss_cold) | stated |
 
-The 2 MHz IF run (`make if2mhz`, RF 2.44 GHz against LO 2.438 GHz at tt, schematic) is recorded in runs/if2mhz.txt with the command that made it.
+The 2 MHz IF run (`make if2mhz`, RF 2.44 GHz against LO 2.438 GHz at tt, schematic) is recorded in runs/if2mhz.txt with the command that made it. It gives 65.9 mV of differential IF for 9.5 mV at the RF pin, 16.8 dB, against 17.0 dB at zero IF.
 
 Open items, including every unmet row and every part not built yet, are listed in signoff/pending.
 
