@@ -89,3 +89,10 @@ netlists in ``signoff run signoff/thuvex.toml``.
        and a second project row runs the 30 seeds at ss_cold. The worst sample
        there is 27.9 mV against 30 mV. The 5 mV row is still missed.
      - offset_systematic at every corner and offset_ss_cold (30 samples).
+
+The replica cascodes in bias_tree close a local loop around each replica
+finger, which the plan did not have. A step of iref from 0 to 50 uA was run
+once outside CI at ss_cold, tt and ff_cold with lo_balun supplying ``vsw``.
+Both replica voltages settle without ringing, with at most 3 mV (vg_hg) and
+20 mV (vg_hl, ss_cold) above their final values. Nothing in the tree is
+self-biased, so no start-up circuit is needed.

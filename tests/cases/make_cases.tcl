@@ -7,7 +7,7 @@ set flo 2.44e9
 # writers
 
 proc header {title plotname flags names points} {
-    set text "Title: $title\nDate: Thu Jan  1 00:00:00  1970\nPlotname: $plotname\n"
+    set text "Title: $title, written by tests/cases/make_cases.tcl\nDate: Thu Jan  1 00:00:00  1970\nPlotname: $plotname\n"
     append text "Flags: $flags\nNo. Variables: [llength $names]\nNo. Points: $points\n"
     append text "Command: make_cases.tcl\nVariables:\n"
     set index 0
