@@ -2,8 +2,12 @@ Design notes
 ============
 
 Each note records a design failure met while building the mixer, with its
-cause and its fix. Figures are from the schematic netlists in ngspice unless a
-note says otherwise.
+cause and its fix. Every figure is from the schematic netlists in ngspice. The
+balun notes come from benches/blocks/lo_balun_tb.sp and the replica notes from
+benches/blocks/rf_gm_tb.sp, run outside CI at the corners named. The whole-mixer
+figures come from the zeroif, compress and idle benches through ``signoff sim``
+while sizing (outside CI), and the final ones from ``signoff run
+signoff/thuvex.toml``.
 
 Floating resistor bodies
 ------------------------
@@ -144,3 +148,14 @@ IF filter pole below 100 MHz
 The 0.39 pF filter, sized for 1.3 kohm loads, put the IF pole near 93 MHz once
 the loads became 2.2 kohm. It is now 0.22 pF, and the switch_pair block bench
 gives 153, 183 and 221 MHz at the slow, typical and fast corners.
+
+Testbench control scripts
+-------------------------
+
+Three bench faults were met. ngspice's ``if`` cannot compare strings, so a loop
+over ``0 90 off`` treated every run as RF-on; the runs are now numbered, with
+-1 for RF off. A ``meas`` result is a vector of the transient plot, so the noise
+bench lost the held gate levels when it destroyed that plot; they are now copied
+into variables first. The 2 MHz IF record named the source as dirty because the
+record file itself was being written when git was asked; the record is now
+written under build/ and copied afterwards.
