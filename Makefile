@@ -5,8 +5,10 @@ CELLS = lo_balun rf_gm switch_pair if_buffer bias_tree
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SPICEINIT = $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
+MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS = lo_balun switch_pair rf_gm
 
-.PHONY: netlist schematics sim check-measure test if2mhz clean
+.PHONY: netlist layout schematics sim check-measure test if2mhz clean
 
 netlist: $(NETLISTS)
 
@@ -16,6 +18,29 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile xschem/xschemrc \
 		--tcl "set top_is_subckt 1" -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (build/xschem/$*.log)"; rm -f $@; exit 1; }
+
+# magic runs each script in build/layout, which writes NAME.mag and NAME.gds there
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl $(wildcard layout/*.tcl)
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@ (build/layout/$*.log)"; exit 1; }
+
+# flat copies of the drawn cores, measured for LU.b and the wide-metal spacing
+.PHONY: check-rules
+
+check-rules: $(LAYOUTS:%=build/rules/%_flat.mag)
+	@for core in $(LAYOUTS); do \
+		echo "rules $$core"; \
+		tclsh tcl/rules.tcl build/rules/$${core}_flat.mag || exit 1; \
+	done
+
+build/rules/%_flat.mag: build/layout/%.gds tcl/flatten.tcl
+	@mkdir -p build/rules
+	FLATTEN_SOURCE=build/layout/$*.mag FLATTEN_TARGET=$@ \
+		magic -dnull -noconsole -rcfile $(MAGICRC) tcl/flatten.tcl < /dev/null > build/rules/$*.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@ (build/rules/$*.log)"; exit 1; }
 
 schematics:
 	for cell in $(CELLS); do tclsh xschem/draw.tcl xschem/$$cell.tcl || exit 1; done

@@ -23,6 +23,11 @@ rifn ifn vss 10k
 .options method=gear reltol=1e-4
 
 .control
+* widest terminal-pair voltage of a device, over the whole run
+define upper(a, b) (a + (b - a) * (b > a))
+define lower(a, b) (a + (b - a) * (b < a))
+define spread(d, g, s, b) (upper(upper(d, g), upper(s, b)) - lower(lower(d, g), lower(s, b)))
+
 foreach range 0 1
   if $range = 0
     set name = hg
@@ -31,8 +36,25 @@ foreach range 0 1
   end
   alterparam range = $range
   reset
-  save v(lo) v(los) v(xdut.lop) v(xdut.lon) v(ifp) v(ifn) v(vdd) i(vdd)
-  tran 1p 16n 0 2p
+  save v(lo) v(los) v(xdut.lop) v(xdut.lon) v(ifp) v(ifn) v(vdd) i(vdd) v(vss) v(xdut.vbn) v(xdut.vbp)
+  save v(xdut.tail) v(xdut.ifxp) v(xdut.ifxn) v(xdut.xbalun.input) v(xdut.xbalun.cg_drain)
+  save v(xdut.xbalun.cs_gate) v(xdut.xbalun.cs_drain) v(xdut.xbalun.cs_source) v(xdut.xbalun.cs_bias)
+  tran 1p 22n 0 2p
+
+  let stress = vecmax(spread(v(xdut.xbalun.cg_drain), v(vdd), v(xdut.xbalun.input), v(vss)))
+  let stress = upper(stress, vecmax(spread(v(xdut.xbalun.input), v(xdut.vbn), v(vss), v(vss))))
+  let stress = upper(stress, vecmax(spread(v(xdut.xbalun.cs_drain), v(xdut.xbalun.cs_gate), v(xdut.xbalun.cs_source), v(vss))))
+  let stress = upper(stress, vecmax(spread(v(xdut.xbalun.cs_source), v(xdut.vbn), v(vss), v(vss))))
+  let stress = upper(stress, vecmax(spread(v(xdut.xbalun.cs_bias), v(xdut.vbp), v(vdd), v(vdd))))
+  let stress = upper(stress, vecmax(spread(v(xdut.ifxn), v(xdut.lop), v(xdut.tail), v(vss))))
+  let stress = upper(stress, vecmax(spread(v(xdut.ifxp), v(xdut.lon), v(xdut.tail), v(vss))))
+  let stress = upper(stress, vecmax(spread(v(vdd), v(xdut.ifxp), v(ifp), v(vss))))
+  let stress = upper(stress, vecmax(spread(v(vdd), v(xdut.ifxn), v(ifn), v(vss))))
+  let stress = upper(stress, vecmax(spread(v(ifp), v(xdut.vbn), v(vss), v(vss))))
+  let stress = upper(stress, vecmax(spread(v(ifn), v(xdut.vbn), v(vss), v(vss))))
+  let stress_v = stress
+  print stress_v
+
   let lop = v(xdut.lop)
   let lon = v(xdut.lon)
   write idle_{$name}.raw v(lo) v(los) lop lon v(ifp) v(ifn) v(vdd) i(vdd)

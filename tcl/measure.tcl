@@ -6,6 +6,7 @@ namespace eval measure {
     variable usage {usage: tclsh measure.tcl zeroif DIR [-freq F] [-settle T]
        tclsh measure.tcl compress DIR -t0 T0 -dwell TD -steps N -hold TS [-freq F]
        tclsh measure.tcl idle DIR [-freq F] [-settle T]
+       tclsh measure.tcl settle DIR -stop T [-freq F] [-settle T]
        tclsh measure.tcl if2mhz FILE [-fif F] [-freq F] [-settle T]
 defaults: -freq 2.44e9 -settle 10e-9 -fif 2e6 (Hz, s)}
 }
@@ -631,6 +632,38 @@ proc measure::idle {dir {options {}}} {
             lo_rl_db [smallest $losses]]
 }
 
+# The idle window, from -settle to -stop, against a window of the same length
+# at the end of a long run.
+proc measure::settle {dir options} {
+    set options [settings $options]
+    if {![dict exists $options -stop]} {
+        error "settle needs -stop"
+    }
+    set freq [dict get $options -freq]
+    set settle [dict get $options -settle]
+    set stop [dict get $options -stop]
+    if {!($stop > $settle)} {
+        error "-stop must come after -settle"
+    }
+    foreach range {hg hl} {
+        set plot [transient [file join $dir settle_$range.raw]]
+        set end [lindex [vector $plot time] end]
+        set start [expr {$end - ($stop - $settle)}]
+        if {$start < $stop} {
+            fail [dict get $plot path] "run ends at $end s, too short to compare with the window up to $stop s"
+        }
+        set early [expr {1e3 * ([plot_mean $plot ifp $freq $settle $stop]
+                - [plot_mean $plot ifn $freq $settle $stop])}]
+        set late($range) [expr {1e3 * ([plot_mean $plot ifp $freq $start $end]
+                - [plot_mean $plot ifn $freq $start $end])}]
+        set drift($range) [expr {$early - $late($range)}]
+    }
+    set worst [worst_magnitude [list $drift(hg) $drift(hl)]]
+    return [list settle_hg_mv $drift(hg) settle_hl_mv $drift(hl) \
+            settle_mv [expr {abs($worst)}] \
+            offset_end_hg_mv $late(hg) offset_end_hl_mv $late(hl)]
+}
+
 proc measure::if2mhz {file {options {}}} {
     set options [settings $options]
     set freq [dict get $options -freq]
@@ -655,6 +688,7 @@ proc measure::parse {command arguments} {
     switch -- $command {
         compress {lappend allowed -t0 -dwell -steps -hold}
         if2mhz {lappend allowed -fif}
+        settle {lappend allowed -stop}
     }
     set target {}
     while {[llength $arguments]} {
@@ -680,6 +714,9 @@ proc measure::parse {command arguments} {
     if {$target eq ""} {
         error "missing [expr {$command eq "if2mhz" ? "FILE" : "DIR"}]"
     }
+    if {$command eq "settle" && ![dict exists $options -stop]} {
+        error "settle needs -stop"
+    }
     if {$command eq "compress"} {
         foreach option {-t0 -dwell -steps -hold} {
             if {![dict exists $options $option]} {
@@ -702,7 +739,7 @@ proc measure::parse {command arguments} {
 proc measure::main {arguments} {
     variable usage
     set arguments [lassign $arguments command]
-    if {$command ni {zeroif compress idle if2mhz}} {
+    if {$command ni {zeroif compress idle settle if2mhz}} {
         puts stderr $usage
         return 1
     }

@@ -114,6 +114,72 @@ test idle-1.3 {exchanged ranges keep the worst-of figures} -setup {
             [format %.1f [dict get $swapped power_hg_mw]]
 } -result {{} -2.5 3.6}
 
+# settle
+
+set pi_settle [expr {acos(-1.0)}]
+set flo_settle 2.44e9
+
+# whole-period window ending at stop, as the measurement takes it
+proc settle_mean {final step tau start stop} {
+    set periods [expr {int(floor(($stop - $start) * $::flo_settle + 1e-9))}]
+    set start [expr {$stop - $periods / $::flo_settle}]
+    set area [expr {$step * $tau * (exp(-$start / $tau) - exp(-$stop / $tau))}]
+    return [expr {1e3 * ($final + $area / ($stop - $start))}]
+}
+set settle_hg [expr {[settle_mean 2e-3 8e-3 5e-9 16e-9 22e-9] - [settle_mean 2e-3 8e-3 5e-9 54e-9 60e-9]}]
+set settle_hl [expr {[settle_mean -1e-3 -40e-3 4e-9 16e-9 22e-9] - [settle_mean -1e-3 -40e-3 4e-9 54e-9 60e-9]}]
+set long_run [list settle [case settle] -settle 16e-9 -stop 22e-9]
+
+foreach {name value tolerance} [list \
+    settle_hg_mv $settle_hg 0.005 \
+    settle_hl_mv $settle_hl 0.005 \
+    settle_mv [expr {abs($settle_hl)}] 0.005 \
+    offset_end_hg_mv 2.0 0.005 \
+    offset_end_hl_mv -1.0 0.005 \
+] {
+    test settle-1.1-$name "settle $name" -body {
+        figure $name {*}$long_run
+    } -match near -result [list $value $tolerance]
+}
+
+test settle-1.2 {settle prints exactly its figures in order} -body {
+    dict keys [figures {*}$long_run]
+} -result {settle_hg_mv settle_hl_mv settle_mv offset_end_hg_mv offset_end_hl_mv}
+
+test settle-1.3 {the worst drift does not depend on which range holds it} -setup {
+    set dir [scratch_copy swapped_settle settle]
+    file rename [file join $dir settle_hg.raw] [file join $dir settle_tmp.raw]
+    file rename [file join $dir settle_hl.raw] [file join $dir settle_hg.raw]
+    file rename [file join $dir settle_tmp.raw] [file join $dir settle_hl.raw]
+} -body {
+    set swapped [figures settle $dir -settle 16e-9 -stop 22e-9]
+    list [format %.4f [dict get $swapped settle_mv]] \
+            [format %.4f [dict get $swapped settle_hl_mv]]
+} -result [list [format %.4f [expr {abs($settle_hl)}]] [format %.4f $settle_hg]]
+
+test settle-1.4 {a window late enough to overlap the end is refused} -body {
+    refused [run_cli settle [case settle] -settle 28e-9 -stop 46e-9] "*too short*"
+} -result refused
+
+test settle-1.5 {settle needs -stop} -body {
+    refused [run_cli settle [case settle] -settle 16e-9] "*settle needs -stop*"
+} -result refused
+
+test settle-1.6 {a missing long run is refused} -setup {
+    set dir [scratch_copy half_settle settle]
+    file delete [file join $dir settle_hl.raw]
+} -body {
+    refused [run_cli settle $dir -settle 16e-9 -stop 22e-9] "*settle_hl.raw*"
+} -result refused
+
+test settle-1.7 {a truncated long run is refused} -setup {
+    set dir [scratch_copy cut_settle settle]
+    set bytes [slurp [file join $dir settle_hg.raw]]
+    spill [file join $dir settle_hg.raw] [string range $bytes 0 end-5000]
+} -body {
+    refused [run_cli settle $dir -settle 16e-9 -stop 22e-9] "*settle_hg.raw*"
+} -result refused
+
 # compress
 
 set sweep [list compress [case compress] -t0 2e-9 -dwell 3e-9 -hold 1e-9]

@@ -1,46 +1,54 @@
-Thuvex switch_pair and if_buffer block testbench, IF pole with one switch held on
+* switch_pair IF pole, one switch held on, tail from a transconductor finger, IF buffer load
 
-* corner: tt, ss_hot, ss_cold, ff_cold as in the corner table
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param supply=1.2
+vdd vdd 0 {vdd}
+vss vss 0 0
 
-.include ../../build/xschem/switch_pair.spice
-.include ../../build/xschem/if_buffer.spice
+* tail: one 10 um transconductor finger mirrored 4:1 from the 50 uA reference, RF coupled from 50 ohm
+iref vdd bias 50u
+xdiode bias bias vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1
+xbias bias gate vss rhigh w=1u l=15u m=1 b=0
+vtest source vss dc 0 ac 1m
+rsource source rf 50
+xcouple rf gate cap_cmim w=32u l=32u m=1
+xfinger tail gate vss vss sg13_lv_nmos w=10u l=0.13u ng=1 m=1
 
-vdd vdd 0 {supply}
-ib vdd vbn 50u
-xmr vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+* switch gates: rhigh dividers as in the balun, on near the LO peak and off near its trough
+xon_top vdd von vss rhigh w=1u l=1u m=1 b=0
+xon_bottom von vss vss rhigh w=1u l=9.6u m=1 b=0
+xoff_top vdd voff vss rhigh w=1u l=9.6u m=1 b=0
+xoff_bottom voff vss vss rhigh w=1u l=4.8u m=1 b=0
+xfeed_p von lop vss rhigh w=0.5u l=2u m=1 b=0
+xfeed_n voff lon vss rhigh w=0.5u l=2u m=1 b=0
 
-* tail current and switch gates at their idle levels
-itail tail 0 0.15m
-vlop lop 0 {0.727*supply}
-vlon lon 0 {0.727*supply}
+* balun side of the gates: coupling capacitors into the rppd drain loads
+xc_lop lop balun_p cap_cmim w=25u l=25u m=1
+xc_lon lon balun_n cap_cmim w=25u l=25u m=1
+xr_balun_p vdd balun_p vss rppd w=4u l=2.05u m=1 b=0
+xr_balun_n vdd balun_n vss rppd w=4u l=2.45u m=1 b=0
 
-xsw tail lop lon ifxp ifxn vdd 0 switch_pair
-xbuf ifxp ifxn ifp ifn vbn vdd 0 if_buffer
+xdut tail lop lon ifxp ifxn vdd vss switch_pair
 
-* differential test current into the switch drains
-iinp 0 ifxp dc 0 ac 0.5
-iinn 0 ifxn dc 0 ac -0.5
-
-cp ifp 0 1p
-rp ifp 0 10k
-cn ifn 0 1p
-rn ifn 0 10k
+* IF buffer with its sink bias and the next stage
+ibuffer vdd vbn 50u
+xmirror vbn vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+xbuffer ifxp ifxn ifp ifn vbn vdd vss if_buffer
+cifp ifp vss 1p
+rifp ifp vss 10k
+cifn ifn vss 1p
+rifn ifn vss 10k
 
 .control
+save v(ifxp) v(ifxn) v(tail) v(gate)
 op
-print v(ifxp) v(ifp)
-ac dec 50 1meg 10g
-let drains = vdb(ifxp, ifxn)
-let outputs = vdb(ifp, ifn) - vdb(ifxp, ifxn)
-meas ac load_db find drains at=1meg
-meas ac buffer_db find outputs at=1meg
-let corner = load_db - 3
-meas ac if_pole_hz when drains=corner
+print v(tail) v(ifxp) v(ifxn)
+ac dec 100 1meg 10g
+* per volt at the finger gate, so that the coupling high-pass at the input drops out
+let drains = vdb(ifxp, ifxn) - vdb(gate)
+meas ac drains_db find drains at=1meg
+let corner = drains_db - 3
+meas ac pole_hz when drains=corner fall=1
+let if_pole_mhz = pole_hz / 1e6
+print if_pole_mhz
 .endc
 
 .end

@@ -198,6 +198,28 @@ foreach range {hg hl} {
             [rows $times $script]]
 }
 
+# settling runs
+
+# The offset decays to its final value from the LO start, with a 2f ripple on
+# both outputs. A window from 16 to 22 ns is compared with the last 6 ns.
+set settle {
+    hg {final 2e-3 step 8e-3 tau 5e-9}
+    hl {final -1e-3 step -40e-3 tau 4e-9}
+}
+file mkdir [file join $here settle]
+set seed 50
+foreach range {hg hl} {
+    dict with settle $range {}
+    set script [string map [list @F $final @S $step @T $tau] {
+        set d [expr {@F + @S * exp(-$t / @T)}]
+        set ripple [cosine 0.02 [expr {2 * $::flo}] 0 $t]
+        list [expr {0.5 + $d / 2.0 + $ripple}] [expr {0.5 - $d / 2.0 + $ripple}]
+    }]
+    set times [grid 60e-9 [expr {1.0 / $flo / 24}] [incr seed]]
+    save settle/settle_$range.raw [plot_text binary "settle $range" "Transient Analysis" \
+            {time v(ifp) v(ifn)} [rows $times $script]]
+}
+
 # compression sweep
 
 # The RF level steps every 3 ns from 2 ns on, and the first 0.5 ns of each
