@@ -6,9 +6,12 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SPICEINIT = $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+NETGEN_SETUP = $(PDK_ROOT)/$(PDK)/libs.tech/netgen/ihp-sg13g2_setup.tcl
+# the commit whose label-grid schematics the drawn ones replace
+REPLACED = d63e065
 LAYOUTS = lo_balun switch_pair rf_gm
 
-.PHONY: netlist layout schematics sim check-measure test if2mhz clean
+.PHONY: netlist layout extracted sim check-measure test if2mhz crossings redraw clean
 
 netlist: $(NETLISTS)
 
@@ -22,7 +25,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 # magic runs each script in build/layout, which writes NAME.mag and NAME.gds there
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl $(wildcard layout/*.tcl)
+build/layout/%.gds: layout/%.tcl layout/marks.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@ (build/layout/$*.log)"; exit 1; }
@@ -42,8 +45,9 @@ build/rules/%_flat.mag: build/layout/%.gds tcl/flatten.tcl
 		magic -dnull -noconsole -rcfile $(MAGICRC) tcl/flatten.tcl < /dev/null > build/rules/$*.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@ (build/rules/$*.log)"; exit 1; }
 
-schematics:
-	for cell in $(CELLS); do tclsh xschem/draw.tcl xschem/$$cell.tcl || exit 1; done
+# the extracted cores as signoff simulates them, for plain ngspice runs
+extracted: netlist layout
+	signoff extract signoff/thuvex.toml $(LAYOUTS)
 
 sim: netlist
 	signoff sim signoff/thuvex.toml zeroif --corner tt
@@ -51,7 +55,7 @@ sim: netlist
 check-measure:
 	tclsh tests/all.tcl
 
-test: netlist check-measure
+test: netlist layout check-measure check-rules
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -63,10 +67,10 @@ build/%/.spiceinit:
 	cp $(SPICEINIT) $@
 	echo 'set num_threads=1' >> $@
 
-if2mhz: netlist build/if2mhz/.spiceinit
+if2mhz: extracted build/if2mhz/.spiceinit
 	cd build/if2mhz && ngspice -b $(CURDIR)/benches/if2mhz.sp > ngspice.log 2>&1
 	tclsh tcl/measure.tcl if2mhz build/if2mhz/if2mhz.raw -settle 20e-9 -fif 2e6 > build/if2mhz/figures.txt
-	{ echo "# make if2mhz: benches/if2mhz.sp at tt, schematic netlists, then"; \
+	{ echo "# make if2mhz: benches/if2mhz.sp at tt, extracted lo_balun, switch_pair and rf_gm, schematic bias_tree and if_buffer, then"; \
 	  echo "# tclsh tcl/measure.tcl if2mhz build/if2mhz/if2mhz.raw -settle 20e-9 -fif 2e6"; \
 	  echo "# source $$(git describe --always --dirty 2>/dev/null || echo unknown), $$(date -u +%Y-%m-%d)"; \
 	  cat build/if2mhz/figures.txt; } > build/if2mhz/record.txt
@@ -74,8 +78,45 @@ if2mhz: netlist build/if2mhz/.spiceinit
 	cp build/if2mhz/record.txt runs/if2mhz.txt
 	cat runs/if2mhz.txt
 
-block-%: netlist build/block-%/.spiceinit
-	cd build/block-$* && ngspice -b $(CURDIR)/benches/blocks/$*_tb.sp
+# block benches at tt on the extracted cores
+block-lo_balun block-switch_pair: netlist layout
+	signoff sim signoff/$(@:block-%=%).toml $(@:block-%=%) --corner tt
+
+block-rf_gm: netlist layout
+	signoff sim signoff/rf_gm.toml gm --corner tt
+
+# each block's bench once at the crossings of the ranges, recorded with the command
+crossings: netlist layout
+	@mkdir -p build/crossings runs
+	{ echo "# make crossings: signoff sim benches/crossings.toml BENCH --samples 0, for each bench"; \
+	  echo "# extracted lo_balun, switch_pair and rf_gm, schematic bias_tree and if_buffer"; \
+	  echo "# source $$(git describe --always --dirty 2>/dev/null || echo unknown), $$(date -u +%Y-%m-%d)"; } > build/crossings/record.txt
+	for bench in idle zeroif compress lo_balun switch_pair gm; do \
+		signoff sim benches/crossings.toml $$bench --samples 0 > build/crossings/$$bench.txt 2>&1; \
+		status=$$?; \
+		{ echo; echo "## $$bench (exit $$status)"; grep -v '^Not a sign-off' build/crossings/$$bench.txt; } >> build/crossings/record.txt; \
+	done
+	cp build/crossings/record.txt runs/crossings.txt
+	cat runs/crossings.txt
+
+# each drawn schematic against the one it replaces, with the listed changes applied
+redraw: netlist
+	@mkdir -p build/redraw/home/.xschem runs
+	{ echo "# make redraw: netgen lvs of each schematic of $(REPLACED), changed by tcl/redraw.tcl"; \
+	  echo "# with tests/cases/redraw/CELL.txt, against build/xschem/CELL.spice"; \
+	  echo "# source $$(git describe --always --dirty 2>/dev/null || echo unknown), $$(date -u +%Y-%m-%d)"; } > build/redraw/record.txt
+	for cell in $(CELLS); do \
+		git show $(REPLACED):xschem/$$cell.sch > build/redraw/$$cell.sch && \
+		git show $(REPLACED):xschem/$$cell.sym > build/redraw/$$cell.sym && \
+		HOME=$(CURDIR)/build/redraw/home xschem -n -s -q -x --rcfile xschem/xschemrc \
+			--tcl "set top_is_subckt 1" -o build/redraw -N $$cell.spice build/redraw/$$cell.sch > build/redraw/$$cell.xschem.log 2>&1 && \
+		tclsh tcl/redraw.tcl build/redraw/$$cell.spice tests/cases/redraw/$$cell.txt build/redraw/$${cell}_changed.spice && \
+		netgen -batch lvs "build/redraw/$${cell}_changed.spice $$cell" "build/xschem/$$cell.spice $$cell" \
+			$(NETGEN_SETUP) build/redraw/$$cell.out > build/redraw/$$cell.log 2>&1; \
+		echo "$$cell: $$(grep -h 'Final result' build/redraw/$$cell.out 2>/dev/null || echo 'no netgen result')" >> build/redraw/record.txt; \
+	done
+	cp build/redraw/record.txt runs/redraw.txt
+	cat runs/redraw.txt
 
 clean:
 	rm -rf build

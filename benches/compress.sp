@@ -44,7 +44,7 @@ foreach phase 0 90 -1
   end
   reset
   save v(rfs) v(rf) v(ifp) v(ifn) v(xdut.ifxp) v(xdut.ifxn)
-  tran 1p 122n 0 2p
+  tran 1p 122n 0 4p
   let ifxp = v(xdut.ifxp)
   let ifxn = v(xdut.ifxn)
   write cmp_{$run}.raw v(rfs) v(rf) v(ifp) v(ifn) ifxp ifxn

@@ -39,7 +39,7 @@ foreach range 0 1
   save v(lo) v(los) v(xdut.lop) v(xdut.lon) v(ifp) v(ifn) v(vdd) i(vdd) v(vss) v(xdut.vbn) v(xdut.vbp)
   save v(xdut.tail) v(xdut.ifxp) v(xdut.ifxn) v(xdut.xbalun.input) v(xdut.xbalun.cg_drain)
   save v(xdut.xbalun.cs_gate) v(xdut.xbalun.cs_drain) v(xdut.xbalun.cs_source) v(xdut.xbalun.cs_bias)
-  tran 1p 22n 0 2p
+  tran 1p 22n 0 4p
 
   let stress = vecmax(spread(v(xdut.xbalun.cg_drain), v(vdd), v(xdut.xbalun.input), v(vss)))
   let stress = upper(stress, vecmax(spread(v(xdut.xbalun.input), v(xdut.vbn), v(vss), v(vss))))

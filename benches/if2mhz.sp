@@ -7,9 +7,9 @@
 .param vdd=1.2
 
 .include ../build/xschem/bias_tree.spice
-.include ../build/xschem/rf_gm.spice
-.include ../build/xschem/lo_balun.spice
-.include ../build/xschem/switch_pair.spice
+.include ../build/extracted/rf_gm.spice
+.include ../build/extracted/lo_balun.spice
+.include ../build/extracted/switch_pair.spice
 .include ../build/xschem/if_buffer.spice
 .include ../netlist/thuvex.spice
 

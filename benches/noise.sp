@@ -44,10 +44,10 @@ foreach phase 0 90 -1
   end
   reset
   save v(rfs) v(rf) v(ifp) v(ifn) v(xdut.lop)
-  tran 1p 16n 0 2p
+  tran 1p 22n 0 4p
   if $phase = 0
-    meas tran gatehigh max v(xdut.lop) from=10n to=16n
-    meas tran gatelow min v(xdut.lop) from=10n to=16n
+    meas tran gatehigh max v(xdut.lop) from=16n to=22n
+    meas tran gatelow min v(xdut.lop) from=16n to=22n
     set gateon = $&gatehigh
     set gateoff = $&gatelow
   end

@@ -45,7 +45,7 @@ foreach range 0 1
     end
     reset
     save v(rf) v(ifp) v(ifn)
-    tran 1p 22n 0 2p
+    tran 1p 22n 0 4p
     write {$name}_{$run}.raw v(rf) v(ifp) v(ifn)
     destroy all
   end

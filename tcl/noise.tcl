@@ -77,7 +77,7 @@ proc noise::estimate {dir} {
     # conversion gain from the source's open-circuit voltage
     set plots [lmap run {0 90 off} {measure::transient [file join $dir hg_$run.raw]}]
     set freq 2.44e9
-    set settle 10e-9
+    set settle 16e-9
     set zeroif [measure::plot_zeroif $plots $freq $settle]
     set source [lindex [measure::plot_tone [lindex $plots 0] rfs $freq $settle] 0]
     set gain [expr {[dict get $zeroif gain] * [dict get $zeroif rf_pin] / $source}]

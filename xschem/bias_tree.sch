@@ -154,3 +154,7 @@ ten times its 165 ohm} 940 230 0 0 0.2 0.2 {}
 T {a tenth of m_bypass, shorts the
 degeneration in the high-gain range} 1040 240 0 0 0.2 0.2 {}
 T {static levels} 1290 -340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 -100 0 1 {name=l19 lab=higain}
+C {lab_pin.sym} 700 0 0 1 {name=l20 lab=b_drain}
+C {lab_pin.sym} 1000 0 0 1 {name=l21 lab=a_drain}
+C {lab_pin.sym} 1080 150 0 1 {name=l22 lab=replica_source}

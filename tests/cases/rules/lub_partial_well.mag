@@ -1,0 +1,15 @@
+magic
+tech ihp-sg13g2
+magscale 1 2
+timestamp 0
+<< psubdiff >>
+rect 0 0 200 800
+<< psubdiffcont >>
+rect 30 30 170 770
+<< ndiff >>
+rect 3000 200 7000 600
+<< nwell >>
+rect 3800 -1000 8000 2000
+<< properties >>
+string generator tests/cases/rules/make_cases.tcl
+<< end >>
