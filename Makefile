@@ -49,7 +49,7 @@ build/rules/%_flat.mag: build/layout/%.gds tcl/flatten.tcl
 extracted: netlist layout
 	signoff extract signoff/thuvex.toml $(LAYOUTS)
 
-sim: netlist
+sim: netlist layout
 	signoff sim signoff/thuvex.toml zeroif --corner tt
 
 check-measure:

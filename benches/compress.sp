@@ -44,7 +44,8 @@ foreach phase 0 90 -1
   end
   reset
   save v(rfs) v(rf) v(ifp) v(ifn) v(xdut.ifxp) v(xdut.ifxn)
-  tran 1p 122n 0 4p
+  * 8 ps steps read the P1dB up to 0.07 dB above 4 ps
+  tran 1p 122n 0 8p
   let ifxp = v(xdut.ifxp)
   let ifxn = v(xdut.ifxn)
   write cmp_{$run}.raw v(rfs) v(rf) v(ifp) v(ifn) ifxp ifxn

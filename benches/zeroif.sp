@@ -45,7 +45,8 @@ foreach range 0 1
     end
     reset
     save v(rf) v(ifp) v(ifn)
-    tran 1p 22n 0 4p
+    * 8 ps steps read the gains within 0.01 dB of 4 ps
+    tran 1p 22n 0 8p
     write {$name}_{$run}.raw v(rf) v(ifp) v(ifn)
     destroy all
   end

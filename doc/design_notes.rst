@@ -2,12 +2,19 @@ Design notes
 ============
 
 Each note records a design failure met while building the mixer, with its
-cause and its fix. Every figure is from the schematic netlists in ngspice. The
-balun notes come from benches/blocks/lo_balun_tb.sp and the replica notes from
-benches/blocks/rf_gm_tb.sp, run outside CI at the corners named. The whole-mixer
-figures come from the zeroif, compress and idle benches through ``signoff sim``
-while sizing (outside CI), and the final ones from ``signoff run
+cause and its fix. The notes of the first cut, up to "Testbench control
+scripts", use the schematic netlists. The balun notes there come from
+benches/blocks/lo_balun_tb.sp and the replica notes from
+benches/blocks/rf_gm_tb.sp, run outside CI at the corners named. The
+whole-mixer figures come from the zeroif, compress and idle benches through
+``signoff sim`` while sizing (outside CI), and the final ones from ``signoff run
 signoff/thuvex.toml``.
+
+The later notes name their runs. A scratch run is a plain ngspice deck made
+from the idle bench (LO on, RF off, both ranges), with a longer transient where
+the note says so, run outside CI on the netlists named. "Extracted" means that
+lo_balun, switch_pair and rf_gm are the capacitance extractions that signoff
+makes of the drawn cores, with bias_tree and if_buffer on their schematics.
 
 Floating resistor bodies
 ------------------------
@@ -83,8 +90,8 @@ which gives 9.8 to 11.5 dB over the corners.
 Switch-gate bias too low at the slow corners
 --------------------------------------------
 
-The shared divider puts the switch gates at 0.73 vdd, 0.79 V at 1.08 V, and
-with the first switch currents the tail fell to 0.11 to 0.15 V at ss. The
+The shared divider put the switch gates at 0.73 vdd, 0.79 V at 1.08 V (0.75 vdd
+since the note on compression at ss_cold), and with the first switch currents the tail fell to 0.11 to 0.15 V at ss. The
 transconductor fingers entered triode and the high-linearity gm collapsed, so
 the step reached 20 dB at ss_cold. Raising the divider to 1.01 V at tt was tried
 and lost 1.2 dB of high-gain gain at tt, because the switches then enter triode
@@ -159,3 +166,260 @@ bench lost the held gate levels when it destroyed that plot; they are now copied
 into variables first. The 2 MHz IF record named the source as dirty because the
 record file itself was being written when git was asked; the record is now
 written under build/ and copied afterwards.
+
+DC figures read before the circuit settled
+------------------------------------------
+
+The first cut read every DC figure at 10 to 16 ns after the LO start. Scratch
+runs of 100 ns on the first-cut schematics gave these differences between that
+read and the end of the run (offset without mismatch, high-gain range):
+1.8 mV at tt, 15.7 mV at ss_cold and 0.8 mV at ff_cold. Period-by-period means
+of the inner nodes found five slow networks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Network
+     - First cut
+     - Now
+   * - Switch-gate coupling
+     - 0.94 pF into 6.8 kohm rhigh, about 9 ns at ss_cold
+     - 0.6 pF into 2 kohm rppd, 1.3 ns
+   * - Shared switch-gate bias ``vsw``
+     - 3.6 kohm divider under both gate networks, moved 24 mV over 10 ns
+     - 550 ohm divider
+   * - Common-source gate of the balun
+     - 1 pF into a 2.6 kohm divider, 4.5 ns at ss_cold
+     - 0.75 pF into 700 ohm from a diode replica, about 1.3 ns
+   * - Balun input coupling
+     - 5.4 pF, charged through the rectifying common-gate source
+     - 2.7 pF
+   * - Transconductor gate bias
+     - 22 kohm behind NMOS pass switches
+     - 1 kohm rppd straight from the bias lines
+
+The pass switches of rf_gm were the slowest. They passed the replica level of
+about 0.56 V with vdd on their gate, so at ss_cold (1.08 V, -20 C) they sat
+near threshold, and gate_a drifted by 2.4 mV over 95 ns even with 20 um
+switches. The range is now selected inside bias_tree, whose group-a replica has
+its degeneration shorted by a switch in the high-gain range, so rf_gm's bias
+lines need no switch. Group b keeps its gate biased and is turned off at its
+source by m_source_b. With these changes the slowest term left is near 3 ns at
+ss_cold, so every bench now reads from 16 to 22 ns, five time constants after
+the LO start.
+
+The settle bench compares the idle window with the last 6 ns of a 100 ns run.
+On the extracted cores it gives 0.07 mV at tt, 0.05 mV at ss_hot, 0.20 mV at
+ss_cold and 0.04 mV at ff_cold against the 0.5 mV row (``signoff sim
+signoff/thuvex.toml settle --samples 0``).
+
+Common-source gate above the highest supply
+-------------------------------------------
+
+The balun's common-source gate was biased at 0.73 vdd and carried nearly the
+whole LO swing at the input node, which reaches 0.5 V peak because the common
+gate device is cut off for part of each cycle. Scratch runs of the first cut
+gave gate peaks of 1.46 V at ff_cold, 1.40 V at tt and 1.34 V at ss_cold. The
+gate now sees about 0.7 of the input swing through 0.6 pF with a 0.15 pF
+shunt, and is biased from a diode replica of m_cs at the same current density
+standing on a 625 ohm rppd. The replica tracks the threshold, so the source of
+m_cs stays near 0.2 V at every corner and the gate DC sits at 0.73 to 0.82 V.
+The idle bench's stress_v is now 1.20 V at tt and 1.32 V at ff_cold, where it
+is set by the devices that sit between the rails (follower drain to bulk).
+The balun's gate peaks at 1.24 V there.
+
+Ratio-biased common-source gate starves its sink
+------------------------------------------------
+
+The first attempt at the gate voltage kept the rhigh divider and lowered it to
+0.65 and then 0.68 vdd. At ss_cold the source of m_cs fell to 0.12 to 0.14 V,
+m_cs_sink left saturation, and the common-source gain fell with it, so the
+balun imbalance spread from +0.39 dB at ss_cold to -0.51 dB at ff_cold.
+Shrinking the coupling capacitor instead of adding a shunt put the bias
+network's high-pass corner near 200 MHz and gave 4 to 5.5 degrees of phase
+lead at ff_cold. Both were dropped for the replica bias above (scratch runs,
+schematic).
+
+Offset without mismatch on settled reads
+----------------------------------------
+
+The project row holds the offset without mismatch to 5 mV at every corner, on
+settled reads. The three trims of the first cut were made against the
+transient and are not counted here. Four attempts were made:
+
+1. Ratio-biased gate with a shunt capacitor (schematic, scratch runs, 100 ns):
+   -6.0 mV (ff_cold) to +14.7 mV (ss_cold).
+2. Replica-biased gate with every settling fix (schematic, idle window): 5.3 to
+   11.7 mV in the high-gain range and 8.8 to 19.8 mV in the high-linearity
+   range. About 11 mV (high gain) and 16 mV (high linearity) did not follow the
+   balun balance at all. The same imbalance gave -5.6 mV with the first-cut
+   gate network and +11.9 mV with the new one, so the shape of the
+   common-source waveform, not its amplitude, carries this term. Scans of the
+   shunt capacitor, the headroom resistor and the common-source width at tt
+   moved the second harmonic between 0.4 and 5 % with little effect on it.
+3. A 0.075 pF shunt, a 290 ohm headroom resistor and r_cs of 2.71 um
+   (schematic): -3.6 to +4.2 mV. On the extracted cores the same values gave
+   -5.6 mV at ss_cold, so they were not kept.
+4. The balance retrimmed on the extracted cores with the shunt and headroom of
+   attempt 2 and r_cs alone lengthened from 2.67 to 2.83 um: -3.4 to +3.6 mV
+   over both ranges and the four corners (``signoff sim signoff/thuvex.toml
+   idle --samples 0``, extracted). The row is met.
+
+Offset sensitivity and the mismatch budget
+------------------------------------------
+
+Two skewed runs on the extracted cores at tt (r_cg 5 % longer, and 30 fF more
+on cs_drain) give the offset's sensitivity to the balance at the switch gates:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - Per dB of imbalance
+     - Per degree of phase error
+   * - High gain
+     - 34 mV
+     - -1.3 mV
+   * - High linearity
+     - 29 mV
+     - -1.9 mV
+
+The phase term is a quarter of the 4 to 6 mV per degree once estimated by hand,
+so the offset budget rests on the amplitude balance. The share of each matched
+group in the mismatch was taken from ten seeds at tt with mm_ok=0 on every
+other device (scratch runs, schematic cells after the settling fixes, with the
+first-cut unit vbn diode):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatched group
+     - Standard deviation, high gain
+     - High linearity
+   * - Switches
+     - 4.3 mV
+     - 4.0 mV
+   * - bias_tree
+     - 3.2 mV
+     - 3.2 mV
+   * - Balun
+     - 1.8 mV
+     - 1.5 mV
+   * - Followers
+     - 1.6 mV
+     - 1.6 mV
+   * - Loads and filter
+     - 0.9 mV
+     - 1.0 mV
+   * - Transconductor
+     - under 0.1 mV
+     - under 0.1 mV
+
+Within bias_tree the unit vbn diode gave 1.6 mV and the reference 0.6 mV. The
+vbn diode sets every sink, and the balun's common-source side no longer follows
+vbn alone, so its mismatch now moves the balance. It was made four units wide
+(8 um at 200 uA). The switches stay at 10 um, because twice their area would
+double the LO load and add about 10 fF to the tail, and the worst of 30 seeds
+stays under the 30 mV row at every corner (see the README for the run).
+
+Transconductance step read with the LO off
+------------------------------------------
+
+rf_gm's first block row read the step with the LO off. The switch gates then
+sit at 0.73 vdd with both switches half on, so the tail fell to 0.14 V at
+ss_cold and the degenerated fingers entered triode, which gave a 13.8 dB step,
+while tt and ff_cold gave 7.4 to 7.6 dB. With the LO running (0.4 V at the
+gates) the step is 9.2 to 10.7 dB on the extracted core, as in the whole mixer,
+so the block bench now reads it in operation (``signoff run signoff/rf_gm.toml``).
+
+Tail capacitance of the drawn cores
+-----------------------------------
+
+Metal2 on every source and drain strip put 8.6 fF on the switch_pair tail and
+75 fF on the rf_gm tail. The strips now stay on Metal1 and the transconductor
+fingers use 75 % contact coverage, which shortens the Metal1 that runs beside
+the drains. The extracted tail is 5.9 fF in switch_pair and 30.5 fF in rf_gm,
+of which 12.6 fF is to source_a and 7.3 fF to source_b inside the fingers
+(symmetry bench). At about 0.04 dB per fF at ss_hot this costs the high-gain
+range about 0.7 dB against the 18 fF of wire loads that the schematics carried
+on the tail.
+
+Two-finger devices from the generator
+-------------------------------------
+
+Magic's IHP generator places the two gate contacts of a two-finger device with
+separate gates 0.08 um apart, which breaks the 0.18 um Metal1 spacing (M1.b).
+The interleaved rows of switch_pair and rf_gm are therefore built from single
+and two-finger devices with a shared gate, which LVS merges into the
+schematic's devices.
+
+High-linearity compression at ss_cold on the extracted cores
+------------------------------------------------------------
+
+With the cores extracted, the high-linearity input P1dB at ss_cold read
+-10.05 dBm against the -10 dBm row (``signoff run signoff/thuvex.toml``, the
+last run before this fix). The tail sits lowest at ss_cold, at the lowest
+supply and the highest thresholds, and there the transconductor fingers run
+out of drain-source voltage at the LO troughs before their gm compresses. The
+share of the extraction in this, against the circuit changes made since the
+schematic figure of -8.7 dBm, was not separated. Two changes were tried in
+scratch compress runs at ss_cold on the extracted cores: 180 ohm of
+degeneration in the high-linearity group gave -10.12 dBm, worse, because its
+drop lowers the tail further; raising the switch-gate bias from 0.73 to
+0.75 vdd (r_bottom of the vsw divider from 5.4 to 6 um), which raises the tail,
+gave -9.52 dBm. The second was kept. With it, ``signoff sim
+signoff/thuvex.toml compress --samples 0`` (extracted) gives -9.52 dBm at ss_cold and -6.9 to -7.4 dBm at the other
+corners, the idle bench keeps the largest device voltage at 1.32 V (ff_cold,
+the supply itself across the rail devices) and the offset without mismatch
+within 3.7 mV, the settle bench stays within 0.19 mV, and the zeroif bench
+gives a high-gain gain of 13.95 dB at ss_hot (each through ``signoff sim
+... --samples 0``, extracted).
+
+Sign-off runs over the CI time budget
+-------------------------------------
+
+With every bench at 4 ps steps, ``make test`` took about 40 minutes on 8
+cores, of which the spec check of ``signoff run signoff/thuvex.toml`` took
+1510 s, against 30 minutes for CI. The 30 idle seeds at four corners dominate
+(124 idle runs of about 45 s each), and the compress, settle and zeroif runs
+(350, 185 and 125 s at 4 ps) hold the rest. Scratch copies of the signoff run
+folders (extracted) were rerun with longer steps, against 2 ps for the idle
+bench and 4 ps for the others:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Step
+     - Run time, six runs at once
+     - Change in the figure
+   * - idle, tt
+     - 6 ps
+     - 30 s (45 s at 4 ps, three at once)
+     - offset -0.20 and -0.26 mV, phase +0.026 degrees
+   * - idle, ss_cold
+     - 6 ps
+     - 30 s
+     - offset -0.26 and -0.37 mV, phase +0.026 degrees
+   * - idle, tt
+     - 8 ps
+     - 25 s
+     - offset -0.34 and -0.47 mV
+   * - zeroif, tt and ss_hot
+     - 8 ps
+     - 75 s (125 s)
+     - gains within 0.01 dB
+   * - compress, ss_cold
+     - 8 ps
+     - 208 s (350 s)
+     - P1dB -9.45 against -9.52 dBm
+   * - settle, tt and ss_cold
+     - 8 ps
+     - 110 s (185 s)
+     - settle within 0.001 mV
+
+The idle bench now runs with steps of at most 6 ps, since its offset is read
+against the tightest rows, and the other three with 8 ps. The step errors are
+small against the limits and their margins: 0.4 mV against 30 mV and 5 mV with
+about 1.3 mV to spare, 0.07 dB against the 0.48 dB of P1dB margin at ss_cold. The
+CI time of the run that followed is in the README.

@@ -3,10 +3,13 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation, with
 concrete cases worked through for headroom, range, budgets and run time. A
-second reading of the plan and the specification added C1 and C2. Each finding
-below gives the failing case, its severity, the fix or the reason for none, and
-the run or test that covers it. Figures quoted as results are from the schematic
-netlists in ``signoff run signoff/thuvex.toml``.
+second reading of the plan and the specification added C1 and C2. The first
+cut was then read and rerun, and the plan's settling, device-voltage and layout
+parts were reviewed in the same way, which added R7 to R12. Each finding below
+gives the failing case, its severity, the fix or the reason for none, and the
+run or test that covers it. Figures quoted for R1 to R6, C1 and C2 are from the
+first cut's schematic netlists in ``signoff run signoff/thuvex.toml``. Figures
+for R7 to R12 are from the extracted cores and name their runs.
 
 .. list-table::
    :header-rows: 1
@@ -86,13 +89,77 @@ netlists in ``signoff run signoff/thuvex.toml``.
        mismatch is largest away from tt.
      - high
      - A project row holds the offset without mismatch to 5 mV at every corner,
-       and a second project row runs the 30 seeds at ss_cold. The worst sample
-       there is 27.9 mV against 30 mV. The 5 mV row is still missed.
-     - offset_systematic at every corner and offset_ss_cold (30 samples).
+       and a second project row runs the 30 seeds at every corner (it replaced
+       the first cut's row at ss_cold alone).
+     - offset_systematic at every corner and offset_corners (30 samples at
+       every corner).
+   * - R7
+     - DC figures were read 10 to 16 ns after the LO start, inside the
+       settling of the switch-gate coupling (about 9 ns at ss_cold). The
+       offset at ss_cold read +7.1 mV and settled at -9.1 mV.
+     - high
+     - Every LO-disturbed network was brought to 3 ns or less at ss_cold
+       (switch-gate coupling, vsw divider, balun gate and input networks,
+       transconductor gate bias without pass switches) and the benches read
+       from 16 to 22 ns. A settle bench compares that window with the end of a
+       100 ns run. The offset work was redone on settled reads.
+     - settle (0.5 mV at every corner, 0.20 mV worst at ss_cold), and the
+       offset rows.
+   * - R8
+     - The offset turns LO-rate tail current into DC, so a one-sided fF on
+       lop or lon, or LO coupling into the tail, shifts it by millivolts.
+     - high
+     - lop and lon are drawn as mirror images with grounded wires between the
+       LO wires and the tail. A command bench reads the extracted mirror-pair
+       capacitances of lop and lon in lo_balun and switch_pair (0.02 fF worst).
+       The 30 offset seeds run at every corner on the extracted cores.
+     - symmetry (0.2 fF), offset_corners and offset.
+   * - R9
+     - The tail pole costs 2 to 3.5 dB in the high-gain range, and each
+       extracted fF on the tail about 0.04 dB more at ss_hot.
+     - medium
+     - switch_pair's tail leaves at the centre of its bottom edge and rf_gm's
+       at the centre of its top edge. The extracted tail is 36.4 fF (5.9 fF in
+       switch_pair, 30.5 fF in rf_gm) and is printed by the symmetry bench.
+     - conversion_gain at ss_hot on the extracted cores, tail_cap_ff.
+   * - R10
+     - switch_pair is too small for a missing tie to break LU.b, so a layout
+       fault planted there would not be caught.
+     - medium
+     - The layout fault leaves out the tie rows beside the balun's sinks, and
+       tcl/rules.tcl measures every point of each N+ region against the
+       nearest tie (36.98 um on the faulted balun, 17.8 um worst on the clean
+       cores).
+     - fault balun_ties (make check-rules), tests/rules.test.
+   * - R11
+     - The balun's common-source gate peaked at 1.46 V at ff_cold, above the
+       1.32 V highest supply.
+     - medium
+     - The gate sees 0.7 of the input swing through a capacitive divider and
+       is biased from a diode replica of the common-source device. The idle
+       bench prints the largest terminal-pair voltage of the balun, switch
+       and follower devices.
+     - stress (1.32 V at every corner).
+   * - R12
+     - Settling every network inside each run would take CI to 120 to 180 CPU
+       minutes.
+     - medium
+     - The networks were shortened rather than the runs lengthened. The idle
+       bench runs 22 ns with steps of at most 6 ps, which reads the offset
+       within 0.4 mV and the balun phase within 0.03 degrees of 2 ps steps
+       (0.15 mV at 4 ps). zeroif, compress and settle run with 8 ps steps,
+       which read the gains within 0.01 dB, the P1dB up to 0.07 dB higher and
+       the settling within 0.001 mV of 4 ps (scratch copies of the signoff
+       runs at tt and ss_cold or ss_hot, extracted).
+     - The CI time of the landing (README).
 
 The replica cascodes in bias_tree close a local loop around each replica
 finger, which the plan did not have. A step of iref from 0 to 50 uA was run
 once outside CI at ss_cold, tt and ff_cold with lo_balun supplying ``vsw``.
-Both replica voltages settle without ringing, with at most 3 mV (vg_hg) and
-20 mV (vg_hl, ss_cold) above their final values. Nothing in the tree is
+Both replica voltages settled without ringing, with at most 3 mV and 20 mV
+(ss_cold) above their final values. The step was run again, outside CI, once
+the group-a replica gained its range switch: the whole mixer on its schematics
+with the LO off, iref stepped from 0 to 50 uA in 1 ns, in both ranges at tt,
+ss_cold and ff_cold (a scratch deck). vg_a and vg_b rise to their final values
+within 200 ns with at most 0.7 mV of overshoot. Nothing in the tree is
 self-biased, so no start-up circuit is needed.

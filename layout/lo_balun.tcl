@@ -81,7 +81,7 @@ foreach {name side} {lop -1 lon 1} {
 # switch gate feeds and the vsw divider on the centre line
 place rppd r_lop -6.5 5.0 {w 1 l 6.9 guard 0 bar 0}
 place rppd r_lon 5.5 5.0 {w 1 l 6.9 guard 0 bar 0}
-place rhigh r_bottom -2.0 5.0 {w 4 l 5.4 guard 0 bar 0}
+place rhigh r_bottom -2.0 5.0 {w 4 l 6.0 guard 0 bar 0}
 place rhigh r_top -2.0 13.0 {w 4 l 2 guard 0 bar 0}
 foreach x {-6.0 6.0} {
     rect metal2 [expr {$x - 0.3}] 3.2 [expr {$x + 0.3}] 5.3
@@ -287,7 +287,7 @@ gds write lo_balun.gds
 set marks {}
 foreach {kind x y width length} [list \
         rppd -6.5 5.0 1 6.9  rppd 5.5 5.0 1 6.9 \
-        rhigh -2.0 5.0 4 5.4  rhigh -2.0 13.0 4 2 \
+        rhigh -2.0 5.0 4 6.0  rhigh -2.0 13.0 4 2 \
         rppd -32.0 $load_y 4 $r_cg_length  rppd 28.0 $load_y 4 $r_cs_length \
         rppd 26.0 42.0 2 4.8  rppd 34.5 42.0 2 4.3] {
     set box [list [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + $width + 0.18}] [expr {$y + $length + 0.86 + 0.18}]]

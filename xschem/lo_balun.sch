@@ -146,9 +146,9 @@ N 1900 -120 2020 -120 {lab=vsw}
 C {sg13g2_pr/rhigh.sym} 1900 -300 0 0 {name=r_top w=4u l=2u m=1 b=0 body=vss model=rhigh spiceprefix=X}
 N 1900 -460 1900 -330 {lab=vdd}
 N 1900 -270 1900 -120 {lab=vsw}
-C {sg13g2_pr/rhigh.sym} 1900 200 0 0 {name=r_bottom w=4u l=5.4u m=1 b=0 body=vss model=rhigh spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1900 200 0 0 {name=r_bottom w=4u l=6u m=1 b=0 body=vss model=rhigh spiceprefix=X}
 N 1900 -120 1900 170 {lab=vsw}
 N 1900 230 1900 460 {lab=vss}
-T {vsw near 0.73 vdd from
+T {vsw near 0.75 vdd from
 about 550 ohm, so the shared
 switch-gate bias settles fast} 1930 250 0 0 0.2 0.2 {}

@@ -5,10 +5,10 @@ Thuvex is an inductorless 2.44 GHz down-conversion mixer IP for the receiver of 
 ```
  rf ─┤50Ω├─┤C├─► rf_gm ──tail──► switch_pair ──ifxp, ifxn──► if_buffer ──► ifp, ifn
                  ▲   ▲ bleed         ▲     ▲     (2.2 kΩ loads,             (1 pF ∥ 10 kΩ
-   hilin ────────┘   │          lop  │     │ lon   0.22 pF filter)            per leg)
-                     │               │     │
+   hilin ────────┤   │          lop  │     │ lon   0.22 pF filter)            per leg)
+                 │   │               │     │
  lo ─┤C├─► lo_balun (common gate + common source) ──► shared switch-gate bias vsw
- iref ──► bias_tree ──► vbn, vbp, vg_hg, vg_hl (replicas of the transconductor fingers)
+ iref ──► bias_tree ──► vbn, vbp, vg_a, vg_b (replicas of the transconductor fingers)
 ```
 
 ## Results
@@ -45,11 +45,11 @@ Open items, including every unmet row and every part not built yet, are listed i
 | iref | input | Bias reference, 50 uA sunk out of the pin by the next level |
 | vdd, vss | supply | 1.2 V nominal, 1.08 V to 1.32 V |
 
-The IF common mode with the LO on is about 0.38 V at tt in both ranges and 0.17 to 0.20 V at ss_cold (idle bench, schematic), because the bleed keeps the load current between 0.15 and 0.3 mA in both ranges.
+The IF common mode with the LO on is 0.42 V (high gain) and 0.39 V (high linearity) at tt, 0.17 to 0.24 V at ss_cold and 0.54 to 0.57 V at ff_cold (idle bench in `signoff run signoff/thuvex.toml`, extracted cores), because the bleed keeps the load current between 0.15 and 0.3 mA in both ranges.
 
 ## Use
 
-On a fresh machine with the tools below, the main job runs the zero-IF bench at typical and prints the gains:
+On a fresh machine with the tools below, the main job runs the zero-IF bench at typical on the extracted cores and prints the gains:
 
     make sim
 
@@ -57,36 +57,41 @@ and the tests, the same as CI, are:
 
     make test
 
-`make test` runs the measurement tests (`make check-measure`) and then `signoff run` on every configuration in signoff/. CI runs .ci/run, which installs the Debian packages it needs, netlists the schematics, runs `make test` and prints signoff/pending.
+`make test` netlists the schematics, draws the three cores, runs the measurement tests (`make check-measure`) and the project's own rule measurement (`make check-rules`), and then `signoff run` on every configuration in signoff/. CI runs .ci/run, which installs the Debian packages it needs, runs `make test` and prints signoff/pending.
 
 | Target | What it does |
 |---|---|
 | netlist | netlists the xschem leaf cells into build/xschem |
-| schematics | regenerates xschem/NAME.sch and NAME.sym from the device lists xschem/NAME.tcl |
+| layout | runs layout/NAME.tcl in Magic for lo_balun, switch_pair and rf_gm, into build/layout |
+| extracted | writes signoff's extraction of the three cores to build/extracted |
 | sim | zeroif bench at tt through `signoff sim` |
-| check-measure | tcltest suite of tcl/measure.tcl on synthetic tones in tests/cases |
-| test | check-measure, then `signoff run` on each configuration |
+| check-measure | tcltest suite of tcl/measure.tcl, tcl/symmetry.tcl and tcl/rules.tcl on cases in tests/cases |
+| check-rules | LU.b and the wide-metal spacing measured by tcl/rules.tcl on a flat copy of each core |
+| test | all of the above, then `signoff run` on each configuration |
+| block-lo_balun, block-switch_pair, block-rf_gm | the block's own bench at tt on its extracted core |
 | if2mhz | 2 MHz IF run at tt, recorded in runs/if2mhz.txt |
-| block-NAME | block testbench benches/blocks/NAME_tb.sp at tt |
+| crossings | the whole mixer's and each block's bench at the crossings of the ranges, recorded in runs/crossings.txt |
+| redraw | netgen comparison of each drawn schematic with the one it replaced, recorded in runs/redraw.txt |
 | clean | removes build/ |
 
 ## Sign-off
 
-`signoff` is a tool that the project needs. It runs the benches of signoff/thuvex.toml at the corners and mismatch seeds of the locked limits in signoff/thuvex.limits.toml and judges every row. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
+`signoff` is a tool that the project needs. It runs the benches of signoff/thuvex.toml at the corners and mismatch seeds of the locked limits in signoff/thuvex.limits.toml and judges every row, with lo_balun, switch_pair and rf_gm simulated from their extracted layouts. Each drawn core also has a configuration of kind analog (signoff/lo_balun.toml, signoff/switch_pair.toml, signoff/rf_gm.toml), which checks its DRC and LVS and holds one row on the block alone. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 
 ## Tools
 
-ngspice 45 with the kit's OSDI models, xschem, Tcl 8.6 with tcltest, GNU make, signoff, and the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk). The schematics are xschem files written by xschem/draw.tcl from the device lists beside them, and the top level netlist/thuvex.spice is hand-written.
+ngspice 45 with the kit's OSDI models, xschem, Magic, netgen, Tcl 8.6 with tcltest, GNU make, signoff, and the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk). The leaf schematics are drawn in xschem, the top level netlist/thuvex.spice is hand-written, and each drawn core is one Magic Tcl script that places the kit's device generators and draws every wire.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells (device lists, generated schematics and symbols), the generator and xschemrc |
+| xschem/ | leaf schematics and symbols, and xschemrc |
 | netlist/ | thuvex.spice, the top level |
-| benches/ | zeroif, compress, idle and noise decks, the 2 MHz IF deck, and block testbenches in blocks/ |
-| tcl/ | measure.tcl (raw file reader and figures) and noise.tcl (noise figure estimate) |
-| tests/ | tcltest suite, synthetic cases and their generator, fault patches |
-| signoff/ | locked limits copy, configuration, pending list |
+| layout/ | Magic scripts of lo_balun, switch_pair and rf_gm, and marks.tcl, which adds the resistor marker layers to the GDS |
+| benches/ | zeroif, compress, idle, settle and noise decks, the 2 MHz IF deck, the block benches in blocks/, and crossings.toml |
+| tcl/ | measure.tcl (raw file reader and figures), noise.tcl (noise figure estimate), symmetry.tcl (mirror-pair capacitances), rules.tcl and flatten.tcl (rule measurement), redraw.tcl |
+| tests/ | tcltest suites, their cases and generators, fault patches |
+| signoff/ | locked limits copy, configurations, pending list |
 | doc/ | design_review.rst and design_notes.rst |
 | runs/ | recorded results of the long make targets |
