@@ -423,3 +423,60 @@ against the tightest rows, and the other three with 8 ps. The step errors are
 small against the limits and their margins: 0.4 mV against 30 mV and 5 mV with
 about 1.3 mV to spare, 0.07 dB against the 0.48 dB of P1dB margin at ss_cold. The
 CI time of the run that followed is in the README.
+
+Balun balance over supply and temperature
+-----------------------------------------
+
+``make crossings`` (runs/crossings.txt) found two rows missed away from the
+four corners. The offset without mismatch reads 17.2 mV at ff, 85 C and 1.08 V
+and 7.1 mV at ff, -20 C and 1.32 V with wcs passives, against the 5 mV row.
+Scratch idle runs made from the crossing run's deck (extracted, typical
+passives, 6 ps steps) separate supply, temperature and process:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, temperature, supply
+     - Offset, high gain and high linearity
+     - Imbalance
+     - Gate second harmonic
+   * - ff, 27 C, 1.2 V
+     - 3.2 and 5.0 mV
+     - 0.06 dB
+     - 3.1 %
+   * - ff, 85 C, 1.2 V
+     - 8.9 and 9.3 mV
+     - 0.11 dB
+     - 3.1 %
+   * - ff, 27 C, 1.08 V
+     - 10.6 and 13.4 mV
+     - 0.26 dB
+     - 6.2 %
+   * - ff, 85 C, 1.08 V
+     - 15.7 and 17.2 mV
+     - 0.46 dB
+     - 5.8 %
+   * - tt, 85 C, 1.08 V
+     - 13.1 and 14.9 mV
+     - 0.37 dB
+     - 5.9 %
+
+The lowest supply doubles the differential second harmonic at the switch
+gates and moves the offset most, at any process. The common-gate device has
+its gate at vdd, so its drain-source voltage does not depend on the supply.
+The common-source device stands on its sink with its source held near 0.2 V by
+the replica, so its drain-source voltage falls one for one with vdd and its
+drain clips at the LO troughs at 1.08 V. The balance trimmed at the four
+corners, whose passives differ, therefore does not hold over the supply and
+temperature range at typical passives. The fix is a common-source branch whose
+headroom follows the supply as the common-gate branch does (for example a
+grounded source biased from a mirror, without the sink), which changes the
+drawn lo_balun and needs the balance retrimmed at every corner; it is not made
+yet, and both crossing misses stand in signoff/pending.
+
+The stress row is missed at ff, -20 C, 1.32 V with wcs passives: the switch
+gates peak at 1.342 V (lon) and 1.323 V (lop), from vsw at 0.75 vdd (0.99 V)
+and the larger LO swing with wcs capacitors. Before the switch-gate bias was
+raised for P1dB at ss_cold it would have been about 26 mV lower, at the
+limit. A vsw that follows the switch threshold rather than vdd, higher at ss
+and lower at ff, would serve both rows; it is not built yet.
