@@ -209,9 +209,9 @@ ss_cold, so every bench now reads from 16 to 22 ns, five time constants after
 the LO start.
 
 The settle bench compares the idle window with the last 6 ns of a 100 ns run.
-On the extracted cores it gives 0.07 mV at tt, 0.05 mV at ss_hot, 0.20 mV at
-ss_cold and 0.04 mV at ff_cold against the 0.5 mV row (``signoff sim
-signoff/thuvex.toml settle --samples 0``).
+On the extracted cores it gives 0.07 mV at tt, 0.05 mV at ss_hot, 0.19 mV at
+ss_cold and 0.03 mV at ff_cold against the 0.5 mV row (``signoff run
+signoff/thuvex.toml`` on commit 8a0f03a).
 
 Common-source gate above the highest supply
 -------------------------------------------
@@ -319,8 +319,11 @@ Within bias_tree the unit vbn diode gave 1.6 mV and the reference 0.6 mV. The
 vbn diode sets every sink, and the balun's common-source side no longer follows
 vbn alone, so its mismatch now moves the balance. It was made four units wide
 (8 um at 200 uA). The switches stay at 10 um, because twice their area would
-double the LO load and add about 10 fF to the tail, and the worst of 30 seeds
-stays under the 30 mV row at every corner (see the README for the run).
+double the LO load and add about 10 fF to the tail. The worst of 30 seeds is
+20.0 mV at tt, 17.7 mV at ss_hot, 20.1 mV at ss_cold and 17.3 mV at ff_cold,
+with standard deviations of 6.6 to 8.5 mV (``signoff run signoff/thuvex.toml``
+on commit 8a0f03a, extracted). That is at the 20 mV aim and under the 30 mV
+row at every corner.
 
 Transconductance step read with the LO off
 ------------------------------------------
@@ -368,7 +371,8 @@ degeneration in the high-linearity group gave -10.12 dBm, worse, because its
 drop lowers the tail further; raising the switch-gate bias from 0.73 to
 0.75 vdd (r_bottom of the vsw divider from 5.4 to 6 um), which raises the tail,
 gave -9.52 dBm. The second was kept. With it, ``signoff sim
-signoff/thuvex.toml compress --samples 0`` (extracted) gives -9.52 dBm at ss_cold and -6.9 to -7.4 dBm at the other
+signoff/thuvex.toml compress --samples 0`` (extracted, 4 ps steps) gives
+-9.52 dBm at ss_cold and -6.9 to -7.4 dBm at the other
 corners, the idle bench keeps the largest device voltage at 1.32 V (ff_cold,
 the supply itself across the rail devices) and the offset without mismatch
 within 3.7 mV, the settle bench stays within 0.19 mV, and the zeroif bench
@@ -378,9 +382,9 @@ gives a high-gain gain of 13.95 dB at ss_hot (each through ``signoff sim
 Sign-off runs over the CI time budget
 -------------------------------------
 
-With every bench at 4 ps steps, ``make test`` took about 40 minutes on 8
-cores, of which the spec check of ``signoff run signoff/thuvex.toml`` took
-1510 s, against 30 minutes for CI. The 30 idle seeds at four corners dominate
+With every bench at 4 ps steps, the spec check of ``signoff run
+signoff/thuvex.toml`` alone took 1510 s on 8 cores, half of the 30 minutes that
+CI may take, ahead of the faults, the block configurations and the layout. The 30 idle seeds at four corners dominate
 (124 idle runs of about 45 s each), and the compress, settle and zeroif runs
 (350, 185 and 125 s at 4 ps) hold the rest. Scratch copies of the signoff run
 folders (extracted) were rerun with longer steps, against 2 ps for the idle
@@ -422,7 +426,8 @@ The idle bench now runs with steps of at most 6 ps, since its offset is read
 against the tightest rows, and the other three with 8 ps. The step errors are
 small against the limits and their margins: 0.4 mV against 30 mV and 5 mV with
 about 1.3 mV to spare, 0.07 dB against the 0.48 dB of P1dB margin at ss_cold. The
-CI time of the run that followed is in the README.
+next ``signoff run signoff/thuvex.toml`` (commit 8a0f03a) took 14.7 minutes on
+8 cores, 748 s of it in the spec check.
 
 Balun balance over supply and temperature
 -----------------------------------------

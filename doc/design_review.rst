@@ -103,7 +103,7 @@ for R7 to R12 are from the extracted cores and name their runs.
        transconductor gate bias without pass switches) and the benches read
        from 16 to 22 ns. A settle bench compares that window with the end of a
        100 ns run. The offset work was redone on settled reads.
-     - settle (0.5 mV at every corner, 0.20 mV worst at ss_cold), and the
+     - settle (0.5 mV at every corner, 0.19 mV worst at ss_cold), and the
        offset rows.
    * - R8
      - The offset turns LO-rate tail current into DC, so a one-sided fF on
