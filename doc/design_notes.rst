@@ -473,11 +473,19 @@ The common-source device stands on its sink with its source held near 0.2 V by
 the replica, so its drain-source voltage falls one for one with vdd and its
 drain clips at the LO troughs at 1.08 V. The balance trimmed at the four
 corners, whose passives differ, therefore does not hold over the supply and
-temperature range at typical passives. The fix is a common-source branch whose
-headroom follows the supply as the common-gate branch does (for example a
-grounded source biased from a mirror, without the sink), which changes the
-drawn lo_balun and needs the balance retrimmed at every corner; it is not made
-yet, and both crossing misses stand in signoff/pending.
+temperature range at typical passives.
+
+Headroom is not the whole cause. A diagnostic scratch run fed r_cs alone from
+an ideal source 0.15 V above vdd (tt, typical passives). The clipping went
+(second harmonic 0.9 to 1.9 %), but the offset still moved from -13.5 mV
+(27 C, 1.2 V) to -4.1 mV (85 C, 1.08 V) and -8.8 mV (85 C, 1.32 V), with the
+imbalance between 0.32 and 0.60 dB. The gains of the two branches therefore
+move apart with temperature and supply as well. The common-gate device runs
+at another current density than m_cs and with its source near vdd minus its
+Vgs, so their gm ratio need not track; this was not separated further. A fix
+needs a common-source branch with the headroom of the common-gate one and a gm
+ratio that tracks, which changes the drawn lo_balun and its trim at every
+corner. It is not made yet, and both crossing misses stand in signoff/pending.
 
 The stress row is missed at ff, -20 C, 1.32 V with wcs passives: the switch
 gates peak at 1.342 V (lon) and 1.323 V (lop), from vsw at 0.75 vdd (0.99 V)
