@@ -487,6 +487,13 @@ needs a common-source branch with the headroom of the common-gate one and a gm
 ratio that tracks, which changes the drawn lo_balun and its trim at every
 corner. It is not made yet, and both crossing misses stand in signoff/pending.
 
+The 30 mismatch seeds at ff, 85 C and 1.08 V (``signoff sim
+benches/crossings.toml idle --corner ff_hot_low --samples 30``, extracted) give
+a mean of 15.0 and 16.5 mV in the two ranges, standard deviations of 6.8 and
+6.3 mV, and a worst sample of 31.1 mV. Two of the 30 seeds exceed the 30 mV
+that the specification sets for the mismatch run at tt, so the offset is the
+figure that this crossing puts at risk.
+
 The stress row is missed at ff, -20 C, 1.32 V with wcs passives: the switch
 gates peak at 1.342 V (lon) and 1.323 V (lop), from vsw at 0.75 vdd (0.99 V)
 and the larger LO swing with wcs capacitors. Before the switch-gate bias was

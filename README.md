@@ -37,7 +37,7 @@ The offset's standard deviation over the 30 seeds is 6.6 to 8.5 mV, and the wors
 
 The 2 MHz IF run (`make if2mhz`, RF 2.44 GHz against LO 2.438 GHz at tt, extracted cores) is recorded in runs/if2mhz.txt with the command that made it. It gives 57.5 mV of differential IF for 9.1 mV at the RF pin, 16.0 dB, against 16.2 dB at zero IF.
 
-`make crossings` runs the whole mixer's idle, zeroif and compress benches and each core's block bench once at five crossings of the ranges (runs/crossings.txt). Gain, gain step, P1dB, balun phase, IF pole and transconductance step hold at all five. The offset without mismatch reaches 17.2 mV at ff, 85 C and 1.08 V, and the switch gates peak at 1.34 V at ff, -20 C and 1.32 V with wcs passives. Both are listed in signoff/pending, with their cause in doc/design_notes.rst.
+`make crossings` runs the whole mixer's idle, zeroif and compress benches and each core's block bench once at five crossings of the ranges (runs/crossings.txt). Gain, gain step, P1dB, balun phase, IF pole and transconductance step hold at all five. The offset without mismatch reaches 17.2 mV at ff, 85 C and 1.08 V, where the worst of 30 seeds is 31.1 mV, and the switch gates peak at 1.34 V at ff, -20 C and 1.32 V with wcs passives. Both are listed in signoff/pending, with their cause in doc/design_notes.rst.
 
 Open items, including every unmet row and every part not built yet, are listed in signoff/pending.
 
