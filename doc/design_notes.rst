@@ -487,6 +487,34 @@ needs a common-source branch with the headroom of the common-gate one and a gm
 ratio that tracks, which changes the drawn lo_balun and its trim at every
 corner. It is not made yet, and both crossing misses stand in signoff/pending.
 
+Three changes of the common-source branch were then tried in scratch idle runs
+on the extracted netlists, edited in place, at nine conditions: tt at 27 C and
+1.2 V, at 85 C and 1.08 V, at 85 C and 1.32 V and at -20 C and 1.08 V, the two
+crossings above, and ss_hot, ss_cold and ff_cold. The spread of the
+high-linearity offset over the nine was 23 mV before them (-5.9 to 17.2 mV).
+
+1. More drive and a lower overdrive: the shunt at the common-source gate cut to
+   a quarter (spread 27 mV), or m_cs widened from 48 to 72 um (26 mV). Both moved the
+   centre and left the spread.
+2. A grounded-source m_cs biased as a mirror of its replica, without the sink
+   and the source capacitors, which gains about 0.2 V of headroom: with r_cs
+   shortened to 1.7 um to rebalance, the spread grew to 34 mV.
+3. Half the current in the common-source branch (sink, replica source and
+   replica resistor scaled), so that its output is set by its current as the
+   common-gate output is: the imbalance fell from 4.5 to 2.4 dB between r_cs
+   of 2.83 and 4 um with a spread of 20 mV still at 2.4 dB. By extrapolation
+   the r_cs that would rebalance it gives back the voltage drop that the
+   change saved.
+
+Diagnostics in the same runs point at the balun and not the IF side: 5 pF on
+both switch drains moved the offset by at most 2.2 mV, and 25 % more fixed
+bleed current moved every condition by 1 to 4 mV and left the spread. A 5 pF
+capacitor on the tail widened the spread to 36 mV. With about 34 mV per dB at
+tt, the 5 mV row needs the balance held to about 0.15 dB over the ranges, while
+the imbalance spans 0.02 to 0.46 dB over the nine conditions. A stage that restores the balance between the
+balun and the switch gates (a differential pair with matched loads) is the
+remaining route, with its own power, headroom and layout; it is not built.
+
 The 30 mismatch seeds at ff, 85 C and 1.08 V (``signoff sim
 benches/crossings.toml idle --corner ff_hot_low --samples 30``, extracted) give
 a mean of 15.0 and 16.5 mV in the two ranges, standard deviations of 6.8 and
@@ -498,5 +526,8 @@ The stress row is missed at ff, -20 C, 1.32 V with wcs passives: the switch
 gates peak at 1.342 V (lon) and 1.323 V (lop), from vsw at 0.75 vdd (0.99 V)
 and the larger LO swing with wcs capacitors. Before the switch-gate bias was
 raised for P1dB at ss_cold it would have been about 26 mV lower, at the
-limit. A vsw that follows the switch threshold rather than vdd, higher at ss
-and lower at ff, would serve both rows; it is not built yet.
+limit. A diode-connected NMOS under a shorter r_bottom (scratch, extracted)
+raised vsw at 1.08 V to 0.83 to 0.87 V but left it at 0.97 V at ff, -20 C and
+1.32 V (peak 1.328 V), because the divider still follows vdd from r_top. A vsw
+that follows the switch threshold and not vdd would serve both rows; it is not
+built yet.

@@ -95,6 +95,30 @@ pin vsw metal2 -0.3 11.5 0.3 12.5
 rect metal2 -0.3 15.5 0.3 33.0
 via via2 0 32.7
 
+# vsw clamp above the divider: two diodes in series, vsw on the left one's
+# drains and gate, the middle node on a metal3 bar, vss up to the tie row
+set clamp {w 4 l 0.13 nf 4 guard 0 topc 1 botc 0 conn_gates 1}
+set clamp_y 17.2
+foreach {name x} {m_clamp_top -5.0 m_clamp_bottom 2.6} {
+    place sg13_lv_nmos $name $x $clamp_y $clamp
+    set centre [expr {$x + 1.17}]
+    rect metal2 [expr {$centre - 1.02}] [expr {$clamp_y + 4.255}] [expr {$centre + 1.02}] [expr {$clamp_y + 4.8}]
+    for {set i 0} {$i <= 4} {incr i} {
+        set strip [expr {$x + 0.15 + $i * 0.51}]
+        via [list {via2 0.1}] $strip [expr {$clamp_y + ($i % 2 ? 3.35 : 0.95)}]
+    }
+}
+rect metal3 -5.9 [expr {$clamp_y + 0.75}] -2.7 [expr {$clamp_y + 1.15}]
+via via2 -5.9 [expr {$clamp_y + 0.95}]
+rect metal2 -6.2 [expr {$clamp_y + 4.255}] -3.8 [expr {$clamp_y + 4.8}]
+rect metal2 -6.2 13.0 -5.6 [expr {$clamp_y + 4.8}]
+rect metal3 -4.5 [expr {$clamp_y + 3.15}] 4.5 [expr {$clamp_y + 3.55}]
+via via2 3.77 [expr {$clamp_y + 4.53}]
+rect metal3 3.57 [expr {$clamp_y + 3.15}] 3.97 [expr {$clamp_y + 4.73}]
+rect metal3 2.6 [expr {$clamp_y + 0.75}] 5.8 [expr {$clamp_y + 1.15}]
+rect metal3 5.4 [expr {$clamp_y + 0.75}] 5.8 24.9
+via {via1 via2} 5.6 24.9
+
 # load resistors, input transistors and supply bus
 set load_y 27.4
 place rppd r_cg -32.0 $load_y [list w 4 l $r_cg_length guard 0 bar 0]

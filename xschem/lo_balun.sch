@@ -9,7 +9,7 @@ C {opin.sym} 1780 -240 0 0 {name=p2 lab=lop}
 C {opin.sym} 1780 0 0 0 {name=p3 lab=lon}
 C {ipin.sym} -200 300 0 0 {name=p4 lab=vbn}
 C {ipin.sym} 680 -300 0 0 {name=p5 lab=vbp}
-C {opin.sym} 2020 -120 0 0 {name=p6 lab=vsw}
+C {opin.sym} 2300 -120 0 0 {name=p6 lab=vsw}
 C {iopin.sym} -200 -460 0 1 {name=p7 lab=vdd}
 C {iopin.sym} -200 460 0 1 {name=p8 lab=vss}
 N -200 -460 1900 -460 {lab=vdd}
@@ -142,7 +142,8 @@ N 1700 -30 1700 0 {lab=lon}
 T {2 kohm each, carry no DC,
 1.3 ns with the coupling caps} 1420 30 0 0 0.2 0.2 {}
 N 1700 -120 1900 -120 {lab=vsw}
-N 1900 -120 2020 -120 {lab=vsw}
+N 1900 -120 2160 -120 {lab=vsw}
+N 2160 -120 2300 -120 {lab=vsw}
 C {sg13g2_pr/rhigh.sym} 1900 -300 0 0 {name=r_top w=4u l=2u m=1 b=0 body=vss model=rhigh spiceprefix=X}
 N 1900 -460 1900 -330 {lab=vdd}
 N 1900 -270 1900 -120 {lab=vsw}
@@ -152,3 +153,23 @@ N 1900 230 1900 460 {lab=vss}
 T {vsw near 0.75 vdd from
 about 550 ohm, so the shared
 switch-gate bias settles fast} 1930 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2140 -40 0 0 {name=m_clamp_top w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2160 -40 0 1 {name=l40 lab=vss}
+N 2160 -120 2160 -90 {lab=vsw}
+N 2160 -90 2160 -70 {lab=vsw}
+N 2120 -90 2160 -90 {lab=vsw}
+N 2120 -90 2120 -40 {lab=vsw}
+N 2160 -10 2160 40 {lab=clamp_mid}
+C {lab_wire.sym} 2160 20 3 0 {name=l42 lab=clamp_mid}
+N 2160 40 2160 70 {lab=clamp_mid}
+N 2120 40 2160 40 {lab=clamp_mid}
+N 2120 40 2120 100 {lab=clamp_mid}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2140 100 0 0 {name=m_clamp_bottom w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2160 100 0 1 {name=l41 lab=vss}
+N 2160 130 2160 460 {lab=vss}
+N 1900 460 2160 460 {lab=vss}
+T {two diodes at the switch length
+hold vsw under two thresholds
+at ff and 1.32 V, so the switch
+gates stay within the supply;
+idle at ss} 2200 0 0 0 0.2 0.2 {}

@@ -39,6 +39,8 @@ xc_lon balun_n lon cap_cmim w=20u l=20u m=1
 * switch-gate bias, divider and feeds as in lo_balun
 xr_top vdd vsw 0 rhigh w=4u l=2u m=1 b=0
 xr_bottom vsw 0 0 rhigh w=4u l=6u m=1 b=0
+xclamp_top vsw vsw clamp_mid 0 sg13_lv_nmos w=16u l=0.13u ng=4 m=1
+xclamp_bottom clamp_mid clamp_mid 0 0 sg13_lv_nmos w=16u l=0.13u ng=4 m=1
 xr_lop vsw lop 0 rppd w=1u l=6.9u m=1 b=0
 xr_lon vsw lon 0 rppd w=1u l=6.9u m=1 b=0
 
