@@ -209,9 +209,9 @@ ss_cold, so every bench now reads from 16 to 22 ns, five time constants after
 the LO start.
 
 The settle bench compares the idle window with the last 6 ns of a 100 ns run.
-On the extracted cores it gives 0.07 mV at tt, 0.05 mV at ss_hot, 0.19 mV at
+On the extracted cores it gives 0.07 mV at tt, 0.05 mV at ss_hot, 0.20 mV at
 ss_cold and 0.03 mV at ff_cold against the 0.5 mV row (``signoff run
-signoff/thuvex.toml`` on commit 8a0f03a).
+signoff/thuvex.toml`` on commit 8e1879f).
 
 Common-source gate above the highest supply
 -------------------------------------------
@@ -320,10 +320,15 @@ vbn diode sets every sink, and the balun's common-source side no longer follows
 vbn alone, so its mismatch now moves the balance. It was made four units wide
 (8 um at 200 uA). The switches stay at 10 um, because twice their area would
 double the LO load and add about 10 fF to the tail. The worst of 30 seeds is
-20.0 mV at tt, 17.7 mV at ss_hot, 20.1 mV at ss_cold and 17.3 mV at ff_cold,
-with standard deviations of 6.6 to 8.5 mV (``signoff run signoff/thuvex.toml``
-on commit 8a0f03a, extracted). That is at the 20 mV aim and under the 30 mV
-row at every corner.
+23.9 mV at tt, 23.2 mV at ss_hot, 23.8 mV at ss_cold and 19.7 mV at ff_cold,
+with standard deviations of 7.9 to 9.8 mV (``signoff run signoff/thuvex.toml``
+on commit 8e1879f, extracted), under the 30 mV row at every corner and above
+the 20 mV aim at three. On commit 8a0f03a, before the switch-gate clamp, the
+same seeds gave 17.3 to 20.1 mV and 6.6 to 8.5 mV. The clamp adds two devices
+to the netlist, which changes the order in which the mismatch is drawn: a
+scratch copy of the 30 tt runs with the clamp disconnected from vsw gives the
+same 23.9 mV and 8.7 and 8.5 mV, so the change is the sampling of 30 seeds
+(about 13 % on a standard deviation), not the clamp.
 
 Transconductance step read with the LO off
 ------------------------------------------
@@ -485,7 +490,7 @@ at another current density than m_cs and with its source near vdd minus its
 Vgs, so their gm ratio need not track; this was not separated further. A fix
 needs a common-source branch with the headroom of the common-gate one and a gm
 ratio that tracks, which changes the drawn lo_balun and its trim at every
-corner. It is not made yet, and both crossing misses stand in signoff/pending.
+corner. It is not made yet, and the crossing miss stands in signoff/pending.
 
 Three changes of the common-source branch were then tried in scratch idle runs
 on the extracted netlists, edited in place, at nine conditions: tt at 27 C and
@@ -516,18 +521,35 @@ balun and the switch gates (a differential pair with matched loads) is the
 remaining route, with its own power, headroom and layout; it is not built.
 
 The 30 mismatch seeds at ff, 85 C and 1.08 V (``signoff sim
-benches/crossings.toml idle --corner ff_hot_low --samples 30``, extracted) give
-a mean of 15.0 and 16.5 mV in the two ranges, standard deviations of 6.8 and
-6.3 mV, and a worst sample of 31.1 mV. Two of the 30 seeds exceed the 30 mV
-that the specification sets for the mismatch run at tt, so the offset is the
-figure that this crossing puts at risk.
+benches/crossings.toml idle --corner ff_hot_low --samples 30``, extracted, with
+the switch-gate clamp below) give means of 15.3 and 16.8 mV in the two ranges,
+standard deviations of 7.9 and 7.6 mV, and a worst sample of 35.3 mV. One of
+the 30 seeds exceeds the 30 mV that the specification sets for the mismatch
+run at tt (two, with a worst of 31.1 mV, before the clamp), so the offset is
+the figure that this crossing puts at risk.
 
-The stress row is missed at ff, -20 C, 1.32 V with wcs passives: the switch
-gates peak at 1.342 V (lon) and 1.323 V (lop), from vsw at 0.75 vdd (0.99 V)
-and the larger LO swing with wcs capacitors. Before the switch-gate bias was
-raised for P1dB at ss_cold it would have been about 26 mV lower, at the
-limit. A diode-connected NMOS under a shorter r_bottom (scratch, extracted)
-raised vsw at 1.08 V to 0.83 to 0.87 V but left it at 0.97 V at ff, -20 C and
-1.32 V (peak 1.328 V), because the divider still follows vdd from r_top. A vsw
-that follows the switch threshold and not vdd would serve both rows; it is not
-built yet.
+Switch gates above the supply at the fast, cold crossing
+--------------------------------------------------------
+
+The first ``make crossings`` also missed the stress row at ff, -20 C, 1.32 V
+with wcs passives. The switch gates peaked at 1.342 V (lon) and 1.323 V (lop),
+from vsw at 0.75 vdd (0.98 V) and the larger LO swing with wcs capacitors.
+Before the switch-gate bias was raised for P1dB at ss_cold the peak would have
+been about 26 mV lower, at the limit, so no ratio of the divider serves both
+rows. A diode-connected NMOS under a shorter r_bottom (scratch, extracted)
+raised vsw at 1.08 V to 0.83 to 0.87 V but left it at 0.97 V at the crossing,
+because the divider still follows vdd from r_top.
+
+Two diode-connected NMOS at the switch length (16 um each) in series from vsw
+to vss now clamp the divider. Scratch idle runs (extracted) with widths of 1,
+2, 4, 16 and 40 um showed that below 16 um the clamp pulls vsw down by 17 mV
+at most, that 40 um pulls it down at tt as well (0.83 V), and that 16 um holds
+vsw to 0.91 V at the crossing and 0.93 V at ff_cold against 0.98 V,
+while at ss and 1.08 V it carries almost nothing and vsw stays at 0.80 V. The
+clamp follows the NMOS threshold, so it sits lower at ff and hot, where the
+switches need less gate voltage (0.76 V at ff, 85 C and 1.08 V). With it,
+``signoff sim signoff/thuvex.toml BENCH --samples 0`` (extracted) gives a P1dB
+of -9.44 dBm at ss_cold, gains within 0.03 dB of the runs without it, the
+offset without mismatch within 3.6 mV and the settling within 0.20 mV, and
+``make crossings`` meets the stress row at all five crossings (1.32 V, the
+supply across the rail devices, at ff, -20 C and 1.32 V).

@@ -103,7 +103,7 @@ for R7 to R12 are from the extracted cores and name their runs.
        transconductor gate bias without pass switches) and the benches read
        from 16 to 22 ns. A settle bench compares that window with the end of a
        100 ns run. The offset work was redone on settled reads.
-     - settle (0.5 mV at every corner, 0.19 mV worst at ss_cold), and the
+     - settle (0.5 mV at every corner, 0.20 mV worst at ss_cold), and the
        offset rows.
    * - R8
      - The offset turns LO-rate tail current into DC, so a one-sided fF on
@@ -111,7 +111,7 @@ for R7 to R12 are from the extracted cores and name their runs.
      - high
      - lop and lon are drawn as mirror images with grounded wires between the
        LO wires and the tail. A command bench reads the extracted mirror-pair
-       capacitances of lop and lon in lo_balun and switch_pair (0.02 fF worst).
+       capacitances of lop and lon in lo_balun and switch_pair (0.04 fF worst).
        The 30 offset seeds run at every corner on the extracted cores.
      - symmetry (0.2 fF), offset_corners and offset.
    * - R9
@@ -138,8 +138,10 @@ for R7 to R12 are from the extracted cores and name their runs.
      - The gate sees 0.7 of the input swing through a capacitive divider and
        is biased from a diode replica of the common-source device. The idle
        bench prints the largest terminal-pair voltage of the balun, switch
-       and follower devices.
-     - stress (1.32 V at every corner).
+       and follower devices. Two diodes at the switch length clamp the
+       switch-gate bias, which otherwise follows vdd, so the switch gates stay
+       within the supply at ff, -20 C and 1.32 V with wcs passives.
+     - stress (1.32 V at every corner), and runs/crossings.txt.
    * - R12
      - Settling every network inside each run would take CI to 120 to 180 CPU
        minutes.

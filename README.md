@@ -13,31 +13,31 @@ Thuvex is an inductorless 2.44 GHz down-conversion mixer IP for the receiver of 
 
 ## Results
 
-Figures on the extracted cores (lo_balun, switch_pair and rf_gm from their layouts, bias_tree and if_buffer on their schematics), settled, from `signoff run signoff/thuvex.toml` on the sources of commit 8a0f03a. The mismatch rows take 30 fixed seeds. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
+Figures on the extracted cores (lo_balun, switch_pair and rf_gm from their layouts, bias_tree and if_buffer on their schematics), settled, from `signoff run signoff/thuvex.toml` on the sources of commit 8e1879f. The mismatch rows take 30 fixed seeds. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
 
 | Figure | tt | Worst corner | Limit |
 |---|---|---|---|
-| Conversion gain, high-gain range | 16.2 dB | 13.9 dB (ss_hot) | at least 10 dB |
+| Conversion gain, high-gain range | 16.2 dB | 14.0 dB (ss_hot) | at least 10 dB |
 | Conversion gain, high-linearity range | 6.3 dB | 4.8 dB (ss_hot) | |
 | Gain step | 9.9 dB | 9.1 to 10.8 dB | 8 to 12 dB |
-| Input P1dB, high-linearity range | -6.9 dBm | -9.45 dBm (ss_cold) | at least -10 dBm |
+| Input P1dB, high-linearity range | -6.8 dBm | -9.44 dBm (ss_cold) | at least -10 dBm |
 | Balun phase error | 2.0 deg | 3.5 deg (ss_hot) | at most 6 deg |
 | Balun phase error, worst of 30 samples | 2.6 deg | | at most 6 deg |
 | Balun amplitude imbalance (stretch) | 0.08 dB | 0.37 dB (ff_cold) | at most 0.5 dB |
-| IF offset, worst of 30 samples | 20.0 mV | 20.1 mV (ss_cold) | at most 30 mV |
-| IF offset without mismatch, worse range | 3.5 mV | 3.5 mV (tt) | 5 mV, project row |
-| Offset settling, idle window against 100 ns | 0.07 mV | 0.19 mV (ss_cold) | 0.5 mV, project row |
+| IF offset, worst of 30 samples | 23.9 mV | 23.9 mV (tt) | at most 30 mV |
+| IF offset without mismatch, worse range | 3.4 mV | 3.5 mV (ff_cold) | 5 mV, project row |
+| Offset settling, idle window against 100 ns | 0.07 mV | 0.20 mV (ss_cold) | 0.5 mV, project row |
 | Largest device terminal-pair voltage | 1.20 V | 1.32 V (ff_cold) | 1.32 V, project row |
 | Lowest switch drain at the high-linearity P1dB | 0.70 V | 0.59 V (ss_cold) | 0.56 V, project row |
-| Supply power, high-linearity range, LO on | 7.03 mW | | at most 11 mW |
-| SSB noise figure, estimate (stretch) | 15.4 dB | 16.9 dB (ss_hot) | at most 14 dB |
+| Supply power, high-linearity range, LO on | 7.05 mW | | at most 11 mW |
+| SSB noise figure, estimate (stretch) | 15.5 dB | 16.9 dB (ss_hot) | at most 14 dB |
 | LO return loss at the fundamental, 0 dBm drive | 5.4 dB | 5.2 dB (ss_hot) | stated |
 
-The offset's standard deviation over the 30 seeds is 6.6 to 8.5 mV, and the worst sample is 17.7 mV at ss_hot and 17.3 mV at ff_cold. The extracted mirror-pair capacitances of lop and lon differ by at most 0.02 fF, and the extracted tail carries 36.4 fF (5.9 fF in switch_pair and 30.5 fF in rf_gm). That run took 14.7 minutes on 8 cores, of which the spec check took 748 s.
+The offset's standard deviation over the 30 seeds is 7.9 to 9.8 mV, and the worst sample is 23.2 mV at ss_hot and 19.7 mV at ff_cold. The extracted mirror-pair capacitances of lop and lon differ by at most 0.04 fF, and the extracted tail carries 36.4 fF (5.9 fF in switch_pair and 30.5 fF in rf_gm). That run took 15.9 minutes on 8 cores.
 
-The 2 MHz IF run (`make if2mhz`, RF 2.44 GHz against LO 2.438 GHz at tt, extracted cores) is recorded in runs/if2mhz.txt with the command that made it. It gives 57.5 mV of differential IF for 9.1 mV at the RF pin, 16.0 dB, against 16.2 dB at zero IF.
+The 2 MHz IF run (`make if2mhz`, RF 2.44 GHz against LO 2.438 GHz at tt, extracted cores) is recorded in runs/if2mhz.txt with the command that made it. It gives 57.6 mV of differential IF for 9.1 mV at the RF pin, 16.0 dB, against 16.2 dB at zero IF.
 
-`make crossings` runs the whole mixer's idle, zeroif and compress benches and each core's block bench once at five crossings of the ranges (runs/crossings.txt). Gain, gain step, P1dB, balun phase, IF pole and transconductance step hold at all five. The offset without mismatch reaches 17.2 mV at ff, 85 C and 1.08 V, where the worst of 30 seeds is 31.1 mV, and the switch gates peak at 1.34 V at ff, -20 C and 1.32 V with wcs passives. Both are listed in signoff/pending, with their cause in doc/design_notes.rst.
+`make crossings` runs the whole mixer's idle, zeroif and compress benches and each core's block bench once at five crossings of the ranges (runs/crossings.txt). Gain, gain step, P1dB, device voltages, balun phase, IF pole and transconductance step hold at all five. The offset without mismatch reaches 17.2 mV at ff, 85 C and 1.08 V, where the worst of 30 seeds is 35.3 mV. It is listed in signoff/pending, with its cause and the attempts in doc/design_notes.rst.
 
 Open items, including every unmet row and every part not built yet, are listed in signoff/pending.
 
