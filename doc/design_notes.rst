@@ -516,9 +516,10 @@ both switch drains moved the offset by at most 2.2 mV, and 25 % more fixed
 bleed current moved every condition by 1 to 4 mV and left the spread. A 5 pF
 capacitor on the tail widened the spread to 36 mV. With about 34 mV per dB at
 tt, the 5 mV row needs the balance held to about 0.15 dB over the ranges, while
-the imbalance spans 0.02 to 0.46 dB over the nine conditions. A stage that restores the balance between the
-balun and the switch gates (a differential pair with matched loads) is the
-remaining route, with its own power, headroom and layout; it is not built.
+the imbalance spans 0.02 to 0.46 dB over the nine conditions. A stage that
+restores the balance between the balun and the switch gates (a differential
+pair with matched loads) is the remaining route, with its own power, headroom
+and layout; it is not built.
 
 The 30 mismatch seeds at ff, 85 C and 1.08 V (``signoff sim
 benches/crossings.toml idle --corner ff_hot_low --samples 30``, extracted, with
