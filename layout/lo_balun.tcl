@@ -97,14 +97,15 @@ via via2 0 32.7
 
 # vsw clamp above the divider: two diodes in series, vsw on the left one's
 # drains and gate, the middle node on a metal3 bar, vss up to the tie row
-set clamp {w 4 l 0.13 nf 4 guard 0 topc 1 botc 0 conn_gates 1}
+set clamp_fingers 4
+set clamp [list w 4 l 0.13 nf $clamp_fingers guard 0 topc 1 botc 0 conn_gates 1]
 set clamp_y 17.2
 foreach {name x} {m_clamp_top -5.0 m_clamp_bottom 2.6} {
     place sg13_lv_nmos $name $x $clamp_y $clamp
-    set centre [expr {$x + 1.17}]
-    rect metal2 [expr {$centre - 1.02}] [expr {$clamp_y + 4.255}] [expr {$centre + 1.02}] [expr {$clamp_y + 4.8}]
-    for {set i 0} {$i <= 4} {incr i} {
-        set strip [expr {$x + 0.15 + $i * 0.51}]
+    set centre [expr {$x + 0.15 + $clamp_fingers * 0.255}]
+    rect metal2 [expr {$centre - $clamp_fingers * 0.255}] [expr {$clamp_y + 4.255}] [expr {$centre + $clamp_fingers * 0.255}] [expr {$clamp_y + 4.8}]
+    for {set i 0} {$i <= $clamp_fingers} {incr i} {
+        set strip [expr {$centre + ($i - $clamp_fingers / 2) * 0.51}]
         via [list {via2 0.1}] $strip [expr {$clamp_y + ($i % 2 ? 3.35 : 0.95)}]
     }
 }
