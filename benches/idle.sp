@@ -39,6 +39,7 @@ foreach range 0 1
   save v(lo) v(los) v(xdut.lop) v(xdut.lon) v(ifp) v(ifn) v(vdd) i(vdd) v(vss) v(xdut.vbn) v(xdut.vbp)
   save v(xdut.tail) v(xdut.ifxp) v(xdut.ifxn) v(xdut.xbalun.input) v(xdut.xbalun.cg_drain)
   save v(xdut.xbalun.cs_gate) v(xdut.xbalun.cs_drain) v(xdut.xbalun.cs_source) v(xdut.xbalun.cs_bias)
+  save v(xdut.vsw) v(xdut.xbalun.clamp_mid)
   * 6 ps steps read the offset within 0.4 mV and the phase within 0.03 deg of 2 ps
   tran 1p 22n 0 6p
 
@@ -47,6 +48,8 @@ foreach range 0 1
   let stress = upper(stress, vecmax(spread(v(xdut.xbalun.cs_drain), v(xdut.xbalun.cs_gate), v(xdut.xbalun.cs_source), v(vss))))
   let stress = upper(stress, vecmax(spread(v(xdut.xbalun.cs_source), v(xdut.vbn), v(vss), v(vss))))
   let stress = upper(stress, vecmax(spread(v(xdut.xbalun.cs_bias), v(xdut.vbp), v(vdd), v(vdd))))
+  let stress = upper(stress, vecmax(spread(v(xdut.vsw), v(xdut.vsw), v(xdut.xbalun.clamp_mid), v(vss))))
+  let stress = upper(stress, vecmax(spread(v(xdut.xbalun.clamp_mid), v(xdut.xbalun.clamp_mid), v(vss), v(vss))))
   let stress = upper(stress, vecmax(spread(v(xdut.ifxn), v(xdut.lop), v(xdut.tail), v(vss))))
   let stress = upper(stress, vecmax(spread(v(xdut.ifxp), v(xdut.lon), v(xdut.tail), v(vss))))
   let stress = upper(stress, vecmax(spread(v(vdd), v(xdut.ifxp), v(ifp), v(vss))))
