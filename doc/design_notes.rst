@@ -553,4 +553,5 @@ switches need less gate voltage (0.76 V at ff, 85 C and 1.08 V). With it,
 of -9.44 dBm at ss_cold, gains within 0.03 dB of the runs without it, the
 offset without mismatch within 3.6 mV and the settling within 0.20 mV, and
 ``make crossings`` meets the stress row at all five crossings (1.32 V, the
-supply across the rail devices, at ff, -20 C and 1.32 V).
+supply across the rail devices, at ff, -20 C and 1.32 V). The idle bench's stress_v
+includes the clamp's two devices.
