@@ -11,7 +11,7 @@ NETGEN_SETUP = $(PDK_ROOT)/$(PDK)/libs.tech/netgen/ihp-sg13g2_setup.tcl
 REPLACED = d63e065
 LAYOUTS = lo_balun switch_pair rf_gm
 
-.PHONY: netlist layout extracted sim check-measure test if2mhz crossings redraw clean
+.PHONY: netlist layout model extracted lo-drive iip3-model sim check-measure test if2mhz crossings redraw clean
 
 netlist: $(NETLISTS)
 
@@ -21,6 +21,14 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile xschem/xschemrc \
 		--tcl "set top_is_subckt 1" -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (build/xschem/$*.log)"; rm -f $@; exit 1; }
+
+# the behavioural model, compiled by OpenVAF
+model: build/model/thuvex.osdi
+
+build/model/thuvex.osdi: model/thuvex.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; rm -f $@; exit 1; }
+	@test -s $@ || { echo "openvaf wrote no $@ (build/model/openvaf.log)"; exit 1; }
 
 # magic runs each script in build/layout, which writes NAME.mag and NAME.gds there
 layout: $(LAYOUTS:%=build/layout/%.gds)
@@ -55,7 +63,7 @@ sim: netlist layout
 check-measure:
 	tclsh tests/all.tcl
 
-test: netlist layout check-measure check-rules
+test: netlist layout model example-netlist check-measure check-rules
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -78,6 +86,75 @@ if2mhz: extracted build/if2mhz/.spiceinit
 	cp build/if2mhz/record.txt runs/if2mhz.txt
 	cat runs/if2mhz.txt
 
+# the drawn testbench around the thuvex symbol, schematic cores at tt
+.PHONY: example example-netlist
+
+example-netlist: build/example/thuvex_tb.spice
+
+# A netlist is removed when the instance or the include of netlist/thuvex.spice
+# is missing, because xschem leaves only a comment for a symbol it cannot find.
+build/example/thuvex_tb.spice: benches/example/thuvex_tb.sch xschem/thuvex.sym xschem/xschemrc netlist/thuvex.spice
+	@mkdir -p build/example/home/.xschem
+	@rm -f $@
+	HOME=$(CURDIR)/build/example/home xschem -n -s -q -x --rcfile xschem/xschemrc \
+		-o build/example -N thuvex_tb.spice $< > build/example/xschem.log 2>&1
+	@grep -q '^xdut rf lo ifp ifn hilin iref vdd vss thuvex$$' $@ \
+		&& grep -q '^\.include .*/netlist/thuvex\.spice$$' $@ \
+		|| { echo "no thuvex instance or include in $@ (build/example/xschem.log)"; rm -f $@; exit 1; }
+
+example: build/example/thuvex_tb.spice $(NETLISTS) build/example/.spiceinit
+	rm -f build/example/thuvex_tb.raw
+	cd build/example && ngspice -b thuvex_tb.spice > ngspice.log 2>&1
+	@awk '/^Fourier analysis for if_diff/ { table = 1 } table && $$1 == 1 { print "if_amplitude_v = " $$3; found = 1; exit } \
+		END { exit !found }' build/example/ngspice.log || { echo "no IF amplitude (build/example/ngspice.log)"; exit 1; }
+	tclsh tcl/measure.tcl if2mhz build/example/thuvex_tb.raw -settle 16e-9 -fif 20e6 -freq 2.46e9
+
+# datasheet plots from the last signoff run, runs/ and the flat cores
+.PHONY: plots
+
+plots: $(LAYOUTS:%=build/rules/%_flat.mag)
+	tclsh tcl/plots.tcl
+
+# two-tone intercept of the model fitted at each corner
+iip3-model: netlist layout model
+	@mkdir -p build/iip3_model runs
+	signoff sim benches/iip3_model.toml iip3 --samples 0 > build/iip3_model/signoff.txt 2>&1; \
+	status=$$?; \
+	{ echo "# make iip3-model: signoff sim benches/iip3_model.toml iip3 --samples 0, which runs"; \
+	  echo "# tclsh tcl/model.tcl iip3 at each corner: the block fit on extracted lo_balun, switch_pair"; \
+	  echo "# and rf_gm and schematic bias_tree and if_buffer, then benches/iip3.sp on the Verilog-A model"; \
+	  echo "# source $$(git describe --always --dirty 2>/dev/null || echo unknown), $$(date -u +%Y-%m-%d), signoff exit $$status"; \
+	  for corner in tt ss_hot ss_cold ff_cold; do \
+		cat build/signoff/iip3_model.sim.iip3/spec/iip3/$$corner/iip3.txt 2>/dev/null \
+			|| echo "# $$corner failed (build/signoff/iip3_model.sim.iip3/spec/iip3/$$corner)"; \
+	  done; } > build/iip3_model/record.txt; \
+	cp build/iip3_model/record.txt runs/iip3_model.txt; cat runs/iip3_model.txt; exit $$status
+
+# zero-IF gain at tt against the available LO power, one folder a level
+LO_LEVELS = -6 -3 0 3
+
+lo-drive: extracted
+	@mkdir -p build/lo_drive runs
+	for level in $(LO_LEVELS); do \
+		mkdir -p build/lo_drive/dbm$$level && \
+		cp $(SPICEINIT) build/lo_drive/dbm$$level/.spiceinit && \
+		echo 'set num_threads=1' >> build/lo_drive/dbm$$level/.spiceinit && \
+		{ cd build/lo_drive/dbm$$level && ngspice -b -D lodbm=$$level $(CURDIR)/benches/lo_drive.sp > ngspice.log 2>&1; \
+		  echo $$? > exit.txt; } & \
+	done; wait
+	{ echo "# make lo-drive: benches/lo_drive.sp at tt with ngspice -b -D lodbm=LEVEL, then"; \
+	  echo "# tclsh tcl/measure.tcl zeroif build/lo_drive/dbmLEVEL -settle 16e-9"; \
+	  echo "# transistors, extracted lo_balun, switch_pair and rf_gm, schematic bias_tree and if_buffer"; \
+	  echo "# source $$(git describe --always --dirty 2>/dev/null || echo unknown), $$(date -u +%Y-%m-%d)"; } > build/lo_drive/record.txt
+	status=0; for level in $(LO_LEVELS); do \
+		if [ "$$(cat build/lo_drive/dbm$$level/exit.txt)" = 0 ] \
+				&& tclsh tcl/measure.tcl zeroif build/lo_drive/dbm$$level -settle 16e-9 > build/lo_drive/dbm$$level/figures.txt 2>&1; then \
+			echo "lo_dbm $$level $$(grep -E '^(gain_hg_db|gain_hl_db|step_db) ' build/lo_drive/dbm$$level/figures.txt | awk '{printf "%s %s ", $$1, $$3}')" >> build/lo_drive/record.txt; \
+		else \
+			echo "# lo_dbm $$level failed (build/lo_drive/dbm$$level)" >> build/lo_drive/record.txt; status=1; \
+		fi; \
+	done; cp build/lo_drive/record.txt runs/lo_drive.txt; cat runs/lo_drive.txt; exit $$status
+
 # block benches at tt on the extracted cores
 block-lo_balun block-switch_pair: netlist layout
 	signoff sim signoff/$(@:block-%=%).toml $(@:block-%=%) --corner tt
@@ -98,6 +175,56 @@ crossings: netlist layout
 	done
 	cp build/crossings/record.txt runs/crossings.txt
 	cat runs/crossings.txt
+
+# two-tone IIP3 and gain against input power at tt on the extracted cores, one
+# ngspice run a range with both ranges at once, and a failed run is recorded
+.PHONY: iip3 gain-power
+
+RANGES = hg hl
+GAIN_SWEEP = -t0 32.7869e-9 -dwell 4.91803e-9 -steps 21 -hold 3.3e-9
+CORES = transistors, extracted lo_balun, switch_pair and rf_gm, schematic bias_tree and if_buffer
+
+# $(call run_ranges,FOLDER,DECK)
+define run_ranges
+rm -f $(1)/*.raw $(1)/*.log $(1)/*.exit $(1)/*.err $(1)/*.txt
+cd $(1) && for range in $(RANGES); do \
+	{ ngspice -b -D range=$$range $(CURDIR)/$(2) > $$range.log 2>&1; echo $$? > $$range.exit; } & \
+done; wait
+endef
+
+# $(call record_ranges,FOLDER,RECORD,MEASUREMENT), the measurement naming $$range
+define record_ranges
+@echo "# source $$(git describe --always --dirty 2>/dev/null || echo unknown), $$(date -u +%Y-%m-%d)" >> $(1)/record.txt
+@status=0; for range in $(RANGES); do \
+	code=$$(cat $(1)/$$range.exit); \
+	if [ "$$code" != 0 ] || grep -qi error $(1)/$$range.log; then \
+		echo "# $$range run failed: ngspice exit $$code, $$(grep -i -m1 error $(1)/$$range.log || echo 'no error line') ($(1)/$$range.log)" >> $(1)/record.txt; \
+		status=1; \
+	elif $(3) -label "transistors tt $$range" > $(1)/$$range.txt 2> $(1)/$$range.err; then \
+		cat $(1)/$$range.txt >> $(1)/record.txt; \
+	else \
+		echo "# $$range run failed: $$(head -1 $(1)/$$range.err)" >> $(1)/record.txt; \
+		status=1; \
+	fi; \
+done; \
+mkdir -p runs; cp $(1)/record.txt runs/$(2).txt; cat runs/$(2).txt; exit $$status
+endef
+
+iip3: extracted build/iip3/.spiceinit
+	$(call run_ranges,build/iip3,benches/iip3.sp)
+	@{ echo "# make iip3: benches/iip3.sp at tt with ngspice -b -D range=RANGE, for RANGE hg and hl, then"; \
+	  echo "# tclsh tcl/twotone.tcl iip3 build/iip3/RANGE_*.raw -label \"transistors tt RANGE\""; \
+	  echo "# $(CORES)"; } > build/iip3/record.txt
+	$(call record_ranges,build/iip3,iip3,tclsh tcl/twotone.tcl iip3 build/iip3/$${range}_*.raw)
+
+gain-power: extracted build/gain_power/.spiceinit
+	$(call run_ranges,build/gain_power,benches/gain_power.sp)
+	@{ echo "# make gain-power: benches/gain_power.sp at tt with ngspice -b -D range=RANGE, for RANGE hg and hl, then"; \
+	  echo "# tclsh tcl/twotone.tcl gain build/gain_power/RANGE_0.raw RANGE_90.raw RANGE_off.raw"; \
+	  echo "#     $(GAIN_SWEEP) -label \"transistors tt RANGE\""; \
+	  echo "# $(CORES)"; } > build/gain_power/record.txt
+	$(call record_ranges,build/gain_power,gain_power,tclsh tcl/twotone.tcl gain \
+		build/gain_power/$${range}_0.raw build/gain_power/$${range}_90.raw build/gain_power/$${range}_off.raw $(GAIN_SWEEP))
 
 # each drawn schematic against the one it replaces, with the listed changes applied
 redraw: netlist

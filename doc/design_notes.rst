@@ -555,3 +555,38 @@ offset without mismatch within 3.6 mV and the settling within 0.20 mV, and
 ``make crossings`` meets the stress row at all five crossings (1.32 V, the
 supply across the rail devices, at ff, -20 C and 1.32 V). The idle bench's stress_v
 includes the clamp's two devices.
+
+Model transconductance read with the LO off
+-------------------------------------------
+
+The first block fit of the model read rf_gm with the balun's LO source at
+rest and the switching pair as its load. In that state the tail carries
+0.17 mA in the high-gain range and the transconductance is 5.9 mS, while with
+the LO on the tail carries 0.29 mA and the transconductance is 6.8 mS (scratch
+runs at tt, extracted cores). The high-linearity range moved less (2.33 mS
+against 2.25 mS), so the model's gain step came out 8.1 dB against 9.9 dB on
+the transistors. The transconductor bench (benches/model/gm.sp) now drives
+the balun with the 0 dBm LO, reads the tail current from 5 ns, and takes the
+LO's own share of the tail current at 2.44 GHz (about 15 uA, half the signal
+at -36 dBm) off each level with an RF-off run.
+
+Model follower gain without the LO ripple
+-----------------------------------------
+
+With the transconductance read with the LO on, the model still gave 0.75 dB
+(high gain) and 1.13 dB (high linearity) more than the transistors at tt,
+against the 1 dB of model_agreement. A scratch run of the whole mixer with a
+current probe in the tail gave, in the high-gain range, 6.67 mS at the tail
+and the same switching gain as the block fit (0.302 of the 4.09 kohm load),
+but a follower gain of 0.783 from the switch drains to the outputs, where the
+follower bench's operating points give 0.847 into the next stage. The drains
+carry 14 to 40 mV of ripple at the LO frequency, whose amplitude on each leg
+moves with the RF phase, and the followers rectify it, so part of the IF that
+reaches the drains is lost at the outputs. The switching bench
+(benches/model/switching.sp) loads the drains with the followers and the next
+stage as the mixer does, and the fit now takes the follower gain from the
+outputs of its zero-IF runs, while the follower bench gives the output
+resistance and the common mode. The model's errors at tt are then +0.18 dB
+(high gain) and +0.38 dB (high linearity). The rest of the high-linearity
+error is the switching gain, 0.291 in the whole mixer against 0.302 with a
+current-source tail, which no block bench reproduces.

@@ -757,10 +757,14 @@ proc measure::main {arguments} {
         return 1
     }
 
-    # Check every figure before printing any, so a bad run prints none.
+    return [report measure $target $figures]
+}
+
+# Check every figure before printing any, so a bad run prints none.
+proc measure::report {tool target figures} {
     foreach {name value} $figures {
         if {![finite $value]} {
-            puts stderr "measure: $target: $name is not a finite number ($value)"
+            puts stderr "$tool: $target: $name is not a finite number ($value)"
             return 1
         }
     }

@@ -64,21 +64,29 @@ and the tests, the same as CI, are:
 
     make test
 
-`make test` netlists the schematics, draws the three cores, runs the measurement tests (`make check-measure`) and the project's own rule measurement (`make check-rules`), and then `signoff run` on every configuration in signoff/. CI runs .ci/run, which installs the Debian packages it needs, runs `make test` and prints signoff/pending.
+`make test` netlists the schematics and the example testbench, draws the three cores, compiles the Verilog-A model, runs the Tcl tests (`make check-measure`) and the project's own rule measurement (`make check-rules`), and then `signoff run` on every configuration in signoff/. CI runs .ci/run, which installs the Debian packages it needs, runs `make test` and prints signoff/pending.
 
 | Target | What it does |
 |---|---|
 | netlist | netlists the xschem leaf cells into build/xschem |
+| model | compiles model/thuvex.va with OpenVAF into build/model/thuvex.osdi |
 | layout | runs layout/NAME.tcl in Magic for lo_balun, switch_pair and rf_gm, into build/layout |
 | extracted | writes signoff's extraction of the three cores to build/extracted |
 | sim | zeroif bench at tt through `signoff sim` |
-| check-measure | tcltest suite of tcl/measure.tcl, tcl/symmetry.tcl and tcl/rules.tcl on cases in tests/cases |
+| check-measure | tcltest suites of tcl/measure.tcl, tcl/fit.tcl and tcl/model.tcl, tcl/twotone.tcl, tcl/plots.tcl, tcl/symmetry.tcl and tcl/rules.tcl on cases in tests/cases and generated ones |
 | check-rules | LU.b and the wide-metal spacing measured by tcl/rules.tcl on a flat copy of each core |
 | test | all of the above, then `signoff run` on each configuration |
 | block-lo_balun, block-switch_pair, block-rf_gm | the block's own bench at tt on its extracted core |
 | if2mhz | 2 MHz IF run at tt, recorded in runs/if2mhz.txt |
+| example | netlists benches/example/thuvex_tb.sch, the drawn testbench around the thuvex symbol, and runs it at tt on the schematic cores with a 20 MHz IF |
+| example-netlist | netlists that testbench only, and fails when the thuvex instance or its include is missing |
 | crossings | the whole mixer's and each block's bench at the crossings of the ranges, recorded in runs/crossings.txt |
+| iip3 | two-tone IIP3 in both ranges at tt on the extracted cores, recorded in runs/iip3.txt |
+| iip3-model | two-tone IIP3 of the model fitted at each of the four corners, recorded in runs/iip3_model.txt |
+| lo-drive | zero-IF gain at tt for an LO of -6, -3, 0 and +3 dBm on the extracted cores, recorded in runs/lo_drive.txt |
+| gain-power | zero-IF gain against RF input power from -40 to 0 dBm in both ranges at tt on the extracted cores, recorded in runs/gain_power.txt |
 | redraw | netgen comparison of each drawn schematic with the one it replaced, recorded in runs/redraw.txt |
+| plots | datasheet plots in doc/ from the last signoff run, runs/gain_power.txt, runs/iip3.txt and the flat cores, by tcl/plots.tcl |
 | clean | removes build/ |
 
 ## Sign-off
@@ -87,18 +95,19 @@ and the tests, the same as CI, are:
 
 ## Tools
 
-ngspice 45 with the kit's OSDI models, xschem, Magic, netgen, Tcl 8.6 with tcltest, GNU make, signoff, and the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk). The leaf schematics are drawn in xschem, the top level netlist/thuvex.spice is hand-written, and each drawn core is one Magic Tcl script that places the kit's device generators and draws every wire.
+ngspice 45 with the kit's OSDI models, OpenVAF, xschem, Magic, netgen, Tcl 8.6 with tcltest, GNU make, signoff, and the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk). The leaf schematics are drawn in xschem, the top level netlist/thuvex.spice is hand-written, and each drawn core is one Magic Tcl script that places the kit's device generators and draws every wire.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics and symbols, and xschemrc |
+| xschem/ | leaf schematics and symbols, thuvex.sym (the whole mixer, netlisted from netlist/thuvex.spice), and xschemrc |
 | netlist/ | thuvex.spice, the top level |
+| model/ | thuvex.va, the Verilog-A model of the whole mixer |
 | layout/ | Magic scripts of lo_balun, switch_pair and rf_gm, and marks.tcl, which adds the resistor marker layers to the GDS |
-| benches/ | zeroif, compress, idle, settle and noise decks, the 2 MHz IF deck, the block benches in blocks/, and crossings.toml |
-| tcl/ | measure.tcl (raw file reader and figures), noise.tcl (noise figure estimate), symmetry.tcl (mirror-pair capacitances), rules.tcl and flatten.tcl (rule measurement), redraw.tcl |
+| benches/ | zeroif, compress, idle, settle and noise decks, the 2 MHz IF deck, the two-tone deck iip3.sp, the gain sweep gain_power.sp, the block benches in blocks/, the model's block benches in model/ with iip3_model.toml, the LO drive deck lo_drive.sp, the drawn testbench in example/, and crossings.toml |
+| tcl/ | measure.tcl (raw file reader and figures), model.tcl and fit.tcl (the model's block fit and comparison), twotone.tcl (two-tone intercept and gain against input power), noise.tcl (noise figure estimate), symmetry.tcl (mirror-pair capacitances), rules.tcl and flatten.tcl (rule measurement), redraw.tcl, plots.tcl (datasheet plots) |
 | tests/ | tcltest suites, their cases and generators, fault patches |
 | signoff/ | locked limits copy, configurations, pending list |
-| doc/ | design_review.rst and design_notes.rst |
+| doc/ | datasheet.rst, design_review.rst and design_notes.rst, and the datasheet plots (PNG) |
 | runs/ | recorded results of the long make targets |
