@@ -55,8 +55,8 @@ Operating conditions
 Parameter                       Minimum  Typical  Maximum  Unit
 =============================== ======== ======== ======== ======
 Supply vdd                      1.08     1.2      1.32     V
-Junction temperature            -20      27       85       C
-RF and LO frequency             2.4      2.44     2.48     GHz
+Temperature                     -20      27       85       C
+RF and LO frequency                      2.44              GHz
 LO available power from 50 ohm  -6       0        +3       dBm
 Reference current into iref              50                uA
 IF load per leg                          1 pF and 10 kohm
@@ -65,17 +65,16 @@ IF load per leg                          1 pF and 10 kohm
 The corners of the characterisation are tt (1.2 V, 27 C), ss_hot (1.08 V,
 85 C, bcs resistors, wcs capacitors), ss_cold (1.08 V, -20 C, wcs passives)
 and ff_cold (1.32 V, -20 C, bcs passives). Every limit in the tables below is
-the specification's. The RF band edges were not simulated, so only 2.44 GHz
-is characterised.
+the specification's. Only 2.44 GHz is characterised, apart from the IF
+offsets of the two-tone and example runs.
 
 Electrical characteristics
 --------------------------
 
 Unless a row says otherwise, the figures come from ``signoff run
-signoff/thuvex.toml`` on the sources of commit 8e1879f, with lo_balun,
-switch_pair and rf_gm extracted from their layouts and bias_tree and
-if_buffer on their schematics. The circuits and layouts have not changed
-since. Gain is the zero-IF conversion voltage gain from the RF pin to the
+signoff/thuvex.toml`` in ``.ci/run`` on a clean clone of commit 0fef087, with
+lo_balun, switch_pair and rf_gm extracted from their layouts and bias_tree and
+if_buffer on their schematics. Gain is the zero-IF conversion voltage gain from the RF pin to the
 differential IF, RF and LO at 2.44 GHz, from the IF DC at 0 and 90 degrees of
 RF phase less an RF-off run, with -30 dBm available at the RF source. The
 offset and mismatch rows take 30 fixed seeds.
@@ -94,7 +93,7 @@ IF offset, 30 seeds at tt                      0.43            23.9    mV     at
 IF offset, 30 seeds at every corner            0.37            23.9    mV     at most 30
 Supply power, high-linearity range, LO on              7.05            mW     at most 11 at tt
 Supply power, high-gain range, LO on           6.08    7.55    8.98    mW
-SSB noise figure, high gain, estimate (stretch) 14.2   15.5    16.9    dB     at most 14        ss_hot
+Noise figure, SSB, high gain, estimate         14.2    15.5    16.9    dB     at most 14        ss_hot
 ============================================== ======= ======= ======= ====== ================= =============
 
 The P1dB maximum is the tt figure because ff_cold gives -6.97 dBm and ss_hot
@@ -107,7 +106,8 @@ four corners, but the crossings of the ranges take it to 17.2 mV at ff,
 extracted). That crossing is outside the specification's four corners and is
 listed in signoff/pending.
 
-The noise figure is an estimate from two .noise runs with the LO held at
+The noise figure row is a stretch goal of the specification, like the
+imbalance row. It is an estimate from two .noise runs with the LO held at
 each switching state, because ngspice has no periodic noise analysis. It
 misses the specification's stretch goal of 14 dB.
 
@@ -121,12 +121,12 @@ The IF tones fall at 30 and 40 MHz and the third-order products at 20 and
 period of the tone spacing. The intercept comes from lines of slope 1 and 3
 fitted through four levels 3 dB apart.
 
-=================== =========== ============ ========= ========== ============
-Range               Tone levels IIP3 (avail.) OIP3      Slope 1    Slope 3
-=================== =========== ============ ========= ========== ============
-High gain           -40 to -31  -5.4 dBm     -0.4 dBV  0.99       2.93
-High linearity      -30 to -21  +1.9 dBm     -2.7 dBV  0.99       2.96
-=================== =========== ============ ========= ========== ============
+=================== ============ ============= ========= ========== ============
+Range               Tones (dBm)  IIP3          OIP3      Slope 1    Slope 3
+=================== ============ ============= ========= ========== ============
+High gain           -40 to -31   -5.4 dBm      -0.4 dBV  0.99       2.93
+High linearity      -30 to -21   +1.9 dBm      -2.7 dBV  0.99       2.96
+=================== ============ ============= ========= ========== ============
 
 OIP3 is given as the differential IF amplitude. ``make gain-power``
 (runs/gain_power.txt) steps the RF from -40 to 0 dBm in the zero-IF method on
@@ -195,7 +195,10 @@ Characteristics over corners
 .. image:: offset_samples.png
 
 The three plots are drawn by ``make plots`` (tcl/plots.tcl) from the
-values.csv of the signoff run named above.
+values.csv of the signoff run named above. The same command draws the two
+linearity plots from runs/gain_power.txt and runs/iip3.txt, and the pictures
+of the cores from the flat copies that ``make check-rules`` writes of the
+layouts of commit 0fef087.
 
 Behavioural model
 -----------------
@@ -230,8 +233,7 @@ build/model/thuvex.osdi (``osdi PATH``).
 The model bench of ``signoff run`` (``tclsh tcl/model.tcl bench``) fits the
 model and runs the zero-IF bench on the model and on the whole mixer at the
 same corner, and the specification's model_agreement row holds the larger
-difference to 1 dB. From ``signoff sim signoff/thuvex.toml model --samples
-0`` on the sources of this datasheet:
+difference to 1 dB. The signoff run named above gives:
 
 ========= ============ ============ ============ ============
 Corner    High gain    High lin.    Error (hg)   Error (hl)

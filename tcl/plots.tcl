@@ -319,8 +319,14 @@ proc plots::data_file {options name} {
     return [file normalize [file join [dict get $options -data] $name]]
 }
 
+# signoff's netlist column reads schematic as soon as one cell has no layout,
+# and signoff/thuvex.toml gives layouts to every drawn core, so a schematic
+# row there is the extracted cores with bias_tree and if_buffer on schematics
 proc plots::from_label {netlists} {
-    return "transistors, [join $netlists {, }]"
+    set labels [lmap netlist $netlists {
+        expr {$netlist eq "schematic" ? "extracted cores" : $netlist}
+    }]
+    return "transistors, [join [lsort -unique $labels] {, }]"
 }
 
 proc plots::clauses {plot} {

@@ -13,7 +13,7 @@ Thuvex is an inductorless 2.44 GHz down-conversion mixer IP for the receiver of 
 
 ## Results
 
-Figures on the extracted cores (lo_balun, switch_pair and rf_gm from their layouts, bias_tree and if_buffer on their schematics), settled, from `signoff run signoff/thuvex.toml` on the sources of commit 8e1879f. The mismatch rows take 30 fixed seeds. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
+Figures on the extracted cores (lo_balun, switch_pair and rf_gm from their layouts, bias_tree and if_buffer on their schematics), settled, from `signoff run signoff/thuvex.toml` in `.ci/run` on a clean clone of commit 0fef087, which gave the same figures as the earlier run on 8e1879f for every row that both ran. The mismatch rows take 30 fixed seeds. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
 
 | Figure | tt | Worst corner | Limit |
 |---|---|---|---|
@@ -32,8 +32,11 @@ Figures on the extracted cores (lo_balun, switch_pair and rf_gm from their layou
 | Supply power, high-linearity range, LO on | 7.05 mW | | at most 11 mW |
 | SSB noise figure, estimate (stretch) | 15.5 dB | 16.9 dB (ss_hot) | at most 14 dB |
 | LO return loss at the fundamental, 0 dBm drive | 5.4 dB | 5.2 dB (ss_hot) | stated |
+| Model against transistors, zero-IF gain, worse range | 0.38 dB | 0.54 dB (ss_hot) | at most 1 dB |
 
-The offset's standard deviation over the 30 seeds is 7.9 to 9.8 mV, and the worst sample is 23.2 mV at ss_hot and 19.7 mV at ff_cold. The extracted mirror-pair capacitances of lop and lon differ by at most 0.04 fF, and the extracted tail carries 36.4 fF (5.9 fF in switch_pair and 30.5 fF in rf_gm). That run took 15.9 minutes on 8 cores.
+The offset's standard deviation over the 30 seeds is 7.9 to 9.8 mV, and the worst sample is 23.2 mV at ss_hot and 19.7 mV at ff_cold. The extracted mirror-pair capacitances of lop and lon differ by at most 0.04 fF, and the extracted tail carries 36.4 fF (5.9 fF in switch_pair and 30.5 fF in rf_gm). The whole of `.ci/run` on that clone took 24.0 minutes on 8 cores, and signoff ended SIGNOFF PASS on signoff/thuvex.toml and on the three analog configurations.
+
+The model row comes from the same run (fit on the extracted cores, model minus transistors, +0.13 to +0.28 dB in the high-gain range and +0.30 to +0.54 dB in the high-linearity range). The two-tone IIP3 at tt on the extracted cores is -5.4 dBm (high gain) and +1.9 dBm (high linearity) per tone (runs/iip3.txt), and the gain holds within 1.2 dB for an LO from -6 to +3 dBm (runs/lo_drive.txt). doc/datasheet.rst gives every figure with its run.
 
 The 2 MHz IF run (`make if2mhz`, RF 2.44 GHz against LO 2.438 GHz at tt, extracted cores) is recorded in runs/if2mhz.txt with the command that made it. It gives 57.6 mV of differential IF for 9.1 mV at the RF pin, 16.0 dB, against 16.2 dB at zero IF.
 
