@@ -65,8 +65,8 @@ IF load per leg                          1 pF and 10 kohm
 The corners of the characterisation are tt (1.2 V, 27 C), ss_hot (1.08 V,
 85 C, bcs resistors, wcs capacitors), ss_cold (1.08 V, -20 C, wcs passives)
 and ff_cold (1.32 V, -20 C, bcs passives). Every limit in the tables below is
-the specification's. Only 2.44 GHz is characterised, apart from the IF
-offsets of the two-tone and example runs.
+the specification's. RF and LO are characterised at 2.44 GHz, and the
+two-tone and example runs put the RF up to 40 MHz above the LO.
 
 Electrical characteristics
 --------------------------

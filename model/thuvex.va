@@ -1,5 +1,5 @@
 // behavioural model of the thuvex down-conversion mixer
-// every parameter but the port resistances comes from the block fit of tcl/model.tcl
+// tcl/model.tcl fits every parameter but idd, riref and vsel, which keep their defaults
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -38,9 +38,9 @@ module thuvex(rf, lo, ifp, ifn, hilin, iref, vdd, vss);
     parameter real vocm_hl = 0.4;
     parameter real rout = 100 from (0:inf);
 
-    // supply and reference
+    // supply and reference, typical values at tt
     parameter real idd = 5.9e-3 from [0:inf);
-    parameter real riref = 12e3 from (0:inf);
+    parameter real riref = 15.4e3 from (0:inf);
 
     // range pin threshold and width
     parameter real vsel = 0.05 from (0:inf);
