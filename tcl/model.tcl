@@ -63,13 +63,18 @@ proc model::deck {source target includes {drop {^\.include\s+\S*netlist/thuvex\.
     close $channel
 }
 
-proc model::start {dir deck} {
-    set log [file join $dir [file rootname [file tail $deck]].log]
-    return [open |[list sh -c {cd "$1" && exec ngspice -b "$2" > "$3" 2>&1} sh $dir [file tail $deck] $log] r]
+# options go to ngspice ahead of the deck, and the log is named after the run
+proc model::start {dir deck {run ""} {options {}}} {
+    if {$run eq ""} {
+        set run [file rootname [file tail $deck]]
+    }
+    set log [file normalize [file join $dir $run.log]]
+    return [open |[list sh -c {cd "$1" && log=$2 && shift 2 && exec ngspice -b "$@" > "$log" 2>&1} \
+            sh $dir $log {*}$options [file tail $deck]] r]
 }
 
-proc model::finish {channel dir deck} {
-    set log [file join $dir [file rootname [file tail $deck]].log]
+proc model::finish {channel dir run} {
+    set log [file join $dir $run.log]
     read $channel
     set status [catch {close $channel}]
     set input [open $log r]
@@ -87,7 +92,8 @@ proc model::finish {channel dir deck} {
 }
 
 proc model::simulate {dir deck} {
-    finish [start $dir $deck] $dir $deck
+    set run [file rootname [file tail $deck]]
+    finish [start $dir $deck] $dir $run
 }
 
 proc model::write_params {path values} {
@@ -308,16 +314,16 @@ proc model::bench {header netlist dir} {
     set mixer_dir [file join $dir mixer]
     set mixer_run [zeroif $mixer_dir [list $header $netlist [file join $root netlist thuvex.spice]]]
     if {[catch {fit $header $netlist [file join $dir fit]} params details]} {
-        catch {finish $mixer_run $mixer_dir zeroif.sp}
+        catch {finish $mixer_run $mixer_dir zeroif}
         return -options $details $params
     }
-    finish $mixer_run $mixer_dir zeroif.sp
+    finish $mixer_run $mixer_dir zeroif
     set mixer [measure::zeroif $mixer_dir {-settle 16e-9}]
 
     set model_dir [file join $dir model]
     set osdi [file join $root build model thuvex.osdi]
     set model_run [zeroif $model_dir [list $header [file join $dir fit model.spice]] [list $osdi]]
-    finish $model_run $model_dir zeroif.sp
+    finish $model_run $model_dir zeroif
     set model [measure::zeroif $model_dir {-settle 16e-9}]
 
     foreach range {hg hl} {
@@ -347,9 +353,7 @@ proc model::iip3 {header netlist dir} {
     # 8 ps steps leave the model's products on a floor near -93 dBV, 2 ps
     # steps put them on a slope of 3 at every level
     foreach range {hg hl} {
-        set channel [open |[list sh -c {cd "$1" && exec ngspice -b -D range=$2 -D step=2p iip3.sp > $2.log 2>&1} \
-                sh $run $range] r]
-        finish $channel $run $range.sp
+        finish [start $run iip3.sp $range [list -D range=$range -D step=2p]] $run $range
         set files [lsort [glob -nocomplain -directory $run ${range}_*.raw]]
         if {[catch {exec [info nameofexecutable] [file join $root tcl twotone.tcl] iip3 {*}$files \
                 -label "model $corner $range" 2>@1} lines]} {

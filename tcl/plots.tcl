@@ -2,6 +2,7 @@
 
 # the flat layout reader and the metal layer groups
 source [file join [file dirname [file normalize [info script]]] rules.tcl]
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval plots {
     variable usage {usage: tclsh plots.tcl [-values CSV] [-gain-power FILE] [-iip3 FILE]
@@ -54,13 +55,6 @@ proc plots::fail {path problem} {
     return -code error -errorcode {PLOTS} "$path: $problem"
 }
 
-proc plots::finite {value} {
-    if {![string is double -strict $value] || [catch {expr {abs($value)}} magnitude]} {
-        return 0
-    }
-    return [expr {$magnitude < Inf}]
-}
-
 proc plots::read_lines {path} {
     if {![file isfile $path]} {
         fail $path "no such file"
@@ -94,7 +88,7 @@ proc plots::read_values {path} {
         if {$row eq "" || $where eq ""} {
             fail $path "line $number has an empty row or where"
         }
-        if {![finite $value]} {
+        if {![measure::finite $value]} {
             fail $path "line $number: bad value \"$value\""
         }
         set entries {}
@@ -151,7 +145,7 @@ proc plots::read_records {path kinds} {
         }
         set numbers [lrange $words 4 end]
         foreach value $numbers {
-            if {![finite $value]} {
+            if {![measure::finite $value]} {
                 fail $path "line $number: bad number \"$value\""
             }
         }

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] fit.tcl]
 
 # The two-tone window starts at 36 ns because the IF offset still settles by a
 # few microvolts before then, which lifts the product bins by up to 1 dB.
@@ -92,20 +93,6 @@ proc twotone::level {path plan} {
             [expr {20.0 * log10([average $products])}]]
 }
 
-# least-squares lines
-
-proc twotone::slope {xs ys} {
-    set x0 [average $xs]
-    set y0 [average $ys]
-    set cross 0.0
-    set square 0.0
-    foreach x $xs y $ys {
-        set cross [expr {$cross + ($x - $x0) * ($y - $y0)}]
-        set square [expr {$square + ($x - $x0) ** 2}]
-    }
-    return [expr {$cross / $square}]
-}
-
 # levels is a list of {pin_dbm fund_dbv im3_dbv}
 proc twotone::intercept {levels} {
     if {[llength $levels] < 2} {
@@ -121,7 +108,8 @@ proc twotone::intercept {levels} {
     set cubic [average [lmap pin $pins out $products {expr {$out - 3.0 * $pin}}]]
     set iip3 [expr {($linear - $cubic) / 2.0}]
     return [dict create iip3_dbm $iip3 oip3_dbv [expr {$iip3 + $linear}] \
-            slope1 [slope $pins $fundamentals] slope3 [slope $pins $products]]
+            slope1 [lindex [fit::line $pins $fundamentals] 1] \
+            slope3 [lindex [fit::line $pins $products] 1]]
 }
 
 proc twotone::iip3 {files options} {
