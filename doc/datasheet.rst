@@ -147,7 +147,8 @@ follower gate-source voltage. With the LO on it is 0.42 V (high gain) and
 ss_cold and 0.54 to 0.57 V at ff_cold (idle benches of the run named above,
 mean of ifp and ifn). A next stage must accept 0.19 to 0.57 V of input common
 mode. The IF pole of the switch-drain loads is 155 MHz at tt (the model
-bench's ac run of switch_pair, 4.09 kohm differential and 251 fF). The
+bench's ac run of the extracted switch_pair in the run named above, 4.09
+kohm differential and 251 fF). The
 lowest switch-drain level at the high-linearity P1dB is 0.59 V at ss_cold,
 which keeps the follower sinks saturated.
 
@@ -161,6 +162,7 @@ LO return loss, 0 dBm drive   5.4      5.2      5.3      5.6      dB     idle be
 RF return loss, small signal  14.7     14.1     14.8     13.8     dB     input shunt fitted by the model bench
 ============================= ======== ======== ======== ======== ====== ====================================
 
+Both rows come from the signoff run named above, on the extracted cores.
 The LO pin is the common-gate input of the balun and, at 0 dBm, loads the
 source with about 150 ohm in parallel with 0.42 pF (model bench, tt), so
 most of the drive is reflected. The balun is sized for the switch-gate swing,
@@ -264,5 +266,5 @@ xschem/thuvex.sym places the mixer in an xschem testbench and netlists as
 netlist/thuvex.spice, which needs the five leaf netlists (build/xschem/ or
 the extracted cores). benches/example/thuvex_tb.sch is a testbench built on
 it, with 50 ohm RF and LO sources, the reference, the range pin and the next
-stage. ``make example`` runs it at tt with a 20 MHz IF on the schematic cores
-and gives 62.3 mV of differential IF for 9.17 mV at the RF pin (16.6 dB).
+stage. ``make example`` runs it at tt with a 20 MHz IF on the schematic cores,
+and a run on the sources of commit 0fef087 gave 62.3 mV of differential IF for 9.17 mV at the RF pin (16.6 dB).

@@ -575,8 +575,8 @@ Model follower gain without the LO ripple
 
 With the transconductance read with the LO on, the model still gave 0.75 dB
 (high gain) and 1.13 dB (high linearity) more than the transistors at tt,
-against the 1 dB of model_agreement. A scratch run of the whole mixer with a
-current probe in the tail gave, in the high-gain range, 6.67 mS at the tail
+against the 1 dB of model_agreement. A scratch run of the whole mixer
+(extracted cores) with a current probe in the tail gave, in the high-gain range, 6.67 mS at the tail
 and the same switching gain as the block fit (0.302 of the 4.09 kohm load),
 but a follower gain of 0.783 from the switch drains to the outputs, where the
 follower bench's operating points give 0.847 into the next stage. The drains
@@ -587,6 +587,30 @@ reaches the drains is lost at the outputs. The switching bench
 stage as the mixer does, and the fit now takes the follower gain from the
 outputs of its zero-IF runs, while the follower bench gives the output
 resistance and the common mode. The model's errors at tt are then +0.18 dB
-(high gain) and +0.38 dB (high linearity). The rest of the high-linearity
+(high gain) and +0.38 dB (high linearity), and 0.54 dB at worst (ss_hot), in
+the model bench of the signoff run in .ci/run on commit 0fef087 (fit on the
+extracted cores). The rest of the high-linearity
 error is the switching gain, 0.291 in the whole mixer against 0.302 with a
 current-source tail, which no block bench reproduces.
+
+Model products on a numerical floor
+-----------------------------------
+
+The first two-tone run of the model (benches/iip3.sp, 8 ps steps, fitted at
+tt) gave third-order slopes of 1.4 (high gain) and 1.8 (high linearity),
+because its products sat near -93 dBV at the lowest levels. With 2 ps steps
+the slopes are 3.00 in both ranges, and the run still takes seconds, so
+``tclsh tcl/model.tcl iip3`` passes ``-D step=2p`` to the deck. The model's
+intercept (-1.9 and +5.0 dBm at tt, runs/iip3_model.txt) is 3.5 and 3.0 dB
+above the transistors', because its cubic is the transconductor's alone.
+
+Model fault too weak on the follower sinks
+------------------------------------------
+
+A top-level slip that biases the follower sinks from vbp or vg_a instead of
+vbn moved the transistor gains by only 0.3 to 0.5 dB (scratch zero-IF runs
+at tt, extracted cores), which the 1 dB row would not catch with the model
+0.2 to 0.4 dB high already. Crossing vbn and vbp at lo_balun's pins moved
+them by -2.9 dB (high gain) and -1.9 dB (high linearity), so
+tests/faults/balun_bias.patch plants that slip, and CI caught it.
+
