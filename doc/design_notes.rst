@@ -516,10 +516,27 @@ both switch drains moved the offset by at most 2.2 mV, and 25 % more fixed
 bleed current moved every condition by 1 to 4 mV and left the spread. A 5 pF
 capacitor on the tail widened the spread to 36 mV. With about 34 mV per dB at
 tt, the 5 mV row needs the balance held to about 0.15 dB over the ranges, while
-the imbalance spans 0.02 to 0.46 dB over the nine conditions. A stage that
-restores the balance between the balun and the switch gates (a differential
-pair with matched loads) is the remaining route, with its own power, headroom
-and layout; it is not built.
+the imbalance spans 0.02 to 0.46 dB over the nine conditions.
+
+4. A limiting differential pair between the balun and the switch-gate
+   coupling, typed into the extracted lo_balun netlist for scratch idle runs
+   at the same nine conditions. The balun drains drove its gates through
+   0.15 pF with 1.8 kohm to vsw, a 64 um, 0.5 um sink mirrored from vbn fed
+   its tail, and rppd loads of 0.33 to 0.5 kohm drove c_lop and c_lon. With
+   10 um devices the spread of the high-linearity offset was 36 mV, and with
+   40 um devices 19 to 22 mV about a centre near -22 mV, while the imbalance
+   at the switch gates rose to 0.75 to 1.23 dB at every condition. The balun
+   drains carry 24 to 37 % second harmonic of unequal size, which puts 20 to
+   26 mV of LO-rate ripple on the stage's tail, and the sink's capacitance
+   turns it into LO-rate current that the pair steers to one side, which is
+   the mechanism of the mixer's own tail again. A 12 um sink of 0.13 um
+   length, to cut that capacitance, starved the pair (0.03 to 0.06 V at the
+   switch gates) and was not sized further.
+
+A balance stage would therefore need a tail of far less capacitance than a
+current sink of this size has, and an input free of the balun's second
+harmonic, with its own power and headroom at 1.08 V. It is not built, and the
+crossing miss stands with its best figure from the drawn lo_balun.
 
 The 30 mismatch seeds at ff, 85 C and 1.08 V (``signoff sim
 benches/crossings.toml idle --corner ff_hot_low --samples 30``, extracted, with

@@ -483,7 +483,9 @@ proc measure::plot_zeroif {plots freq start {stop ""}} {
         lappend means [expr {[plot_mean $plot ifp $freq $start $stop]
                 - [plot_mean $plot ifn $freq $start $stop]}]
     }
-    set amplitude [lindex [plot_tone $on rf $freq $start $stop] 0]
+    # the RF-off run's pin carries the LO leakage, which is taken off the RF pin
+    set amplitude [difference [plot_phasor $on rf $freq $start $stop] \
+            [plot_phasor $off rf $freq $start $stop]]
     try {
         set result [zeroif_gain {*}$means $amplitude]
     } on error message {

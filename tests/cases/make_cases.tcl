@@ -130,7 +130,8 @@ foreach format {binary ascii} tail {bin ascii} {
 
 # Each range has its own gain, conversion phase and offset so that a swapped
 # range or output pair shows up. The IF carries a 0.1 V step before 8 ns
-# that must stay outside the measurement window.
+# that must stay outside the measurement window. Every run's RF pin carries
+# 1 mV of LO leakage, as the RF-off run shows it.
 set zeroif {
     hg {gain_db 12.0 phase 35.0 offset 3e-3}
     hl {gain_db 2.0 phase -50.0 offset -1.5e-3}
@@ -153,7 +154,8 @@ foreach range {hg hl} {
         set script [string map [list @A $amplitude @T $theta @D $d] {
             set startup [expr {$t < 8e-9 ? 0.1 : 0.0}]
             set ripple [expr {[cosine 0.03 [expr {2 * $::flo}] 10 $t] + [cosine 0.01 $::flo 70 $t]}]
-            list [expr {[cosine @A $::flo @T $t] + [cosine 0.002 [expr {2 * $::flo}] 0 $t]}] \
+            list [expr {[cosine @A $::flo @T $t] + [cosine 1e-3 $::flo 40 $t]
+                    + [cosine 0.002 [expr {2 * $::flo}] 0 $t]}] \
                  [expr {0.65 + @D / 2.0 + $ripple + $startup}] \
                  [expr {0.65 - @D / 2.0 + $ripple - [cosine 0.02 $::flo 0 $t]}]
         }]
