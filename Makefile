@@ -1,7 +1,7 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-CELLS = lo_balun rf_gm switch_pair if_buffer bias_tree
+CELLS = lo_balun lo_limiter rf_gm switch_pair if_buffer bias_tree
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SPICEINIT = $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
@@ -78,7 +78,7 @@ build/%/.spiceinit:
 if2mhz: extracted build/if2mhz/.spiceinit
 	cd build/if2mhz && ngspice -b $(CURDIR)/benches/if2mhz.sp > ngspice.log 2>&1
 	tclsh tcl/measure.tcl if2mhz build/if2mhz/if2mhz.raw -settle 20e-9 -fif 2e6 > build/if2mhz/figures.txt
-	{ echo "# make if2mhz: benches/if2mhz.sp at tt, extracted lo_balun, switch_pair and rf_gm, schematic bias_tree and if_buffer, then"; \
+	{ echo "# make if2mhz: benches/if2mhz.sp at tt, extracted lo_balun, switch_pair and rf_gm, schematic lo_limiter, bias_tree and if_buffer, then"; \
 	  echo "# tclsh tcl/measure.tcl if2mhz build/if2mhz/if2mhz.raw -settle 20e-9 -fif 2e6"; \
 	  echo "# source $$(git describe --always --dirty 2>/dev/null || echo unknown), $$(date -u +%Y-%m-%d)"; \
 	  cat build/if2mhz/figures.txt; } > build/if2mhz/record.txt
@@ -122,7 +122,7 @@ iip3-model: netlist layout model
 	status=$$?; \
 	{ echo "# make iip3-model: signoff sim benches/iip3_model.toml iip3 --samples 0, which runs"; \
 	  echo "# tclsh tcl/model.tcl iip3 at each corner: the block fit on extracted lo_balun, switch_pair"; \
-	  echo "# and rf_gm and schematic bias_tree and if_buffer, then benches/iip3.sp on the Verilog-A model"; \
+	  echo "# and rf_gm and schematic lo_limiter, bias_tree and if_buffer, then benches/iip3.sp on the Verilog-A model"; \
 	  echo "# source $$(git describe --always --dirty 2>/dev/null || echo unknown), $$(date -u +%Y-%m-%d), signoff exit $$status"; \
 	  for corner in tt ss_hot ss_cold ff_cold; do \
 		cat build/signoff/iip3_model.sim.iip3/spec/iip3/$$corner/iip3.txt 2>/dev/null \
@@ -144,7 +144,7 @@ lo-drive: extracted
 	done; wait
 	{ echo "# make lo-drive: benches/lo_drive.sp at tt with ngspice -b -D lodbm=LEVEL, then"; \
 	  echo "# tclsh tcl/measure.tcl zeroif build/lo_drive/dbmLEVEL -settle 16e-9"; \
-	  echo "# transistors, extracted lo_balun, switch_pair and rf_gm, schematic bias_tree and if_buffer"; \
+	  echo "# transistors, extracted lo_balun, switch_pair and rf_gm, schematic lo_limiter, bias_tree and if_buffer"; \
 	  echo "# source $$(git describe --always --dirty 2>/dev/null || echo unknown), $$(date -u +%Y-%m-%d)"; } > build/lo_drive/record.txt
 	status=0; for level in $(LO_LEVELS); do \
 		if [ "$$(cat build/lo_drive/dbm$$level/exit.txt)" = 0 ] \
@@ -166,7 +166,7 @@ block-rf_gm: netlist layout
 crossings: netlist layout
 	@mkdir -p build/crossings runs
 	{ echo "# make crossings: signoff sim benches/crossings.toml BENCH --samples 0, for each bench"; \
-	  echo "# extracted lo_balun, switch_pair and rf_gm, schematic bias_tree and if_buffer"; \
+	  echo "# extracted lo_balun, switch_pair and rf_gm, schematic lo_limiter, bias_tree and if_buffer"; \
 	  echo "# source $$(git describe --always --dirty 2>/dev/null || echo unknown), $$(date -u +%Y-%m-%d)"; } > build/crossings/record.txt
 	for bench in idle zeroif compress lo_balun switch_pair gm; do \
 		signoff sim benches/crossings.toml $$bench --samples 0 > build/crossings/$$bench.txt 2>&1; \
@@ -182,7 +182,7 @@ crossings: netlist layout
 
 RANGES = hg hl
 GAIN_SWEEP = -t0 32.7869e-9 -dwell 4.91803e-9 -steps 21 -hold 3.3e-9
-CORES = transistors, extracted lo_balun, switch_pair and rf_gm, schematic bias_tree and if_buffer
+CORES = transistors, extracted lo_balun, switch_pair and rf_gm, schematic lo_limiter, bias_tree and if_buffer
 
 # $(call run_ranges,FOLDER,DECK)
 define run_ranges

@@ -37,6 +37,7 @@ foreach range 0 1
   alterparam range = $range
   reset
   save v(lo) v(los) v(xdut.lop) v(xdut.lon) v(ifp) v(ifn) v(vdd) i(vdd) v(vss) v(xdut.vbn) v(xdut.vbp)
+  save v(xdut.gatep) v(xdut.gaten) v(xdut.xlimit.drain_p) v(xdut.xlimit.drain_n) v(xdut.xlimit.tail) v(xdut.xlimit.bias)
   save v(xdut.tail) v(xdut.ifxp) v(xdut.ifxn) v(xdut.xbalun.input) v(xdut.xbalun.cg_drain)
   save v(xdut.xbalun.cs_gate) v(xdut.xbalun.cs_drain) v(xdut.xbalun.cs_source) v(xdut.xbalun.cs_bias)
   save v(xdut.vsw) v(xdut.xbalun.clamp_mid)
@@ -50,8 +51,12 @@ foreach range 0 1
   let stress = upper(stress, vecmax(spread(v(xdut.xbalun.cs_bias), v(xdut.vbp), v(vdd), v(vdd))))
   let stress = upper(stress, vecmax(spread(v(xdut.vsw), v(xdut.vsw), v(xdut.xbalun.clamp_mid), v(vss))))
   let stress = upper(stress, vecmax(spread(v(xdut.xbalun.clamp_mid), v(xdut.xbalun.clamp_mid), v(vss), v(vss))))
-  let stress = upper(stress, vecmax(spread(v(xdut.ifxn), v(xdut.lop), v(xdut.tail), v(vss))))
-  let stress = upper(stress, vecmax(spread(v(xdut.ifxp), v(xdut.lon), v(xdut.tail), v(vss))))
+  let stress = upper(stress, vecmax(spread(v(xdut.xlimit.drain_n), v(xdut.lop), v(xdut.xlimit.tail), v(vss))))
+  let stress = upper(stress, vecmax(spread(v(xdut.xlimit.drain_p), v(xdut.lon), v(xdut.xlimit.tail), v(vss))))
+  let stress = upper(stress, vecmax(spread(v(xdut.xlimit.tail), v(xdut.xlimit.bias), v(vss), v(vss))))
+  let stress = upper(stress, vecmax(spread(v(xdut.xlimit.bias), v(xdut.vbp), v(vdd), v(vdd))))
+  let stress = upper(stress, vecmax(spread(v(xdut.ifxn), v(xdut.gatep), v(xdut.tail), v(vss))))
+  let stress = upper(stress, vecmax(spread(v(xdut.ifxp), v(xdut.gaten), v(xdut.tail), v(vss))))
   let stress = upper(stress, vecmax(spread(v(vdd), v(xdut.ifxp), v(ifp), v(vss))))
   let stress = upper(stress, vecmax(spread(v(vdd), v(xdut.ifxn), v(ifn), v(vss))))
   let stress = upper(stress, vecmax(spread(v(ifp), v(xdut.vbn), v(vss), v(vss))))
@@ -61,7 +66,9 @@ foreach range 0 1
 
   let lop = v(xdut.lop)
   let lon = v(xdut.lon)
-  write idle_{$name}.raw v(lo) v(los) lop lon v(ifp) v(ifn) v(vdd) i(vdd)
+  let gatep = v(xdut.gatep)
+  let gaten = v(xdut.gaten)
+  write idle_{$name}.raw v(lo) v(los) lop lon v(ifp) v(ifn) v(vdd) i(vdd) gatep gaten
   destroy all
 end
 .endc

@@ -10,6 +10,7 @@
 .include ../build/extracted/rf_gm.spice
 .include ../build/extracted/lo_balun.spice
 .include ../build/extracted/switch_pair.spice
+.include ../build/xschem/lo_limiter.spice
 .include ../build/xschem/if_buffer.spice
 .include ../netlist/thuvex.spice
 

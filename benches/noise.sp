@@ -24,9 +24,9 @@ rifn ifn vss 10k noisy=0
 * the LO is held by forcing the switch gates through 1 ohm during the noise
 * runs, and the forcing resistors are open (1 Tohm) during the transients
 vholdp holdp vss {gateon}
-rholdp holdp xdut.lop r={1 + 1e12*(1 - held)} noisy=0
+rholdp holdp xdut.gatep r={1 + 1e12*(1 - held)} noisy=0
 vholdn holdn vss {gateoff}
-rholdn holdn xdut.lon r={1 + 1e12*(1 - held)} noisy=0
+rholdn holdn xdut.gaten r={1 + 1e12*(1 - held)} noisy=0
 
 .options method=gear reltol=1e-4
 
@@ -43,11 +43,11 @@ foreach phase 0 90 -1
     alterparam rfphase = $phase
   end
   reset
-  save v(rfs) v(rf) v(ifp) v(ifn) v(xdut.lop)
+  save v(rfs) v(rf) v(ifp) v(ifn) v(xdut.gatep)
   tran 1p 22n 0 4p
   if $phase = 0
-    meas tran gatehigh max v(xdut.lop) from=16n to=22n
-    meas tran gatelow min v(xdut.lop) from=16n to=22n
+    meas tran gatehigh max v(xdut.gatep) from=16n to=22n
+    meas tran gatelow min v(xdut.gatep) from=16n to=22n
     set gateon = $&gatehigh
     set gateoff = $&gatelow
   end

@@ -14,7 +14,8 @@ The later notes name their runs. A scratch run is a plain ngspice deck made
 from the idle bench (LO on, RF off, both ranges), with a longer transient where
 the note says so, run outside CI on the netlists named. "Extracted" means that
 lo_balun, switch_pair and rf_gm are the capacitance extractions that signoff
-makes of the drawn cores, with bias_tree and if_buffer on their schematics.
+makes of the drawn cores, with lo_limiter, bias_tree and if_buffer on their
+schematics (lo_limiter only in the notes that follow its own).
 
 Floating resistor bodies
 ------------------------
@@ -534,9 +535,8 @@ the imbalance spans 0.02 to 0.46 dB over the nine conditions.
    switch gates) and was not sized further.
 
 A balance stage would therefore need a tail of far less capacitance than a
-current sink of this size has, and an input free of the balun's second
-harmonic, with its own power and headroom at 1.08 V. It is not built, and the
-crossing miss stands with its best figure from the drawn lo_balun.
+current sink of this size has, with its own power and headroom at 1.08 V. The
+limiter of the next note is that stage.
 
 The 30 mismatch seeds at ff, 85 C and 1.08 V (``signoff sim
 benches/crossings.toml idle --corner ff_hot_low --samples 30``, extracted, with
@@ -545,6 +545,57 @@ standard deviations of 7.9 and 7.6 mV, and a worst sample of 35.3 mV. One of
 the 30 seeds exceeds the 30 mV that the specification sets for the mismatch
 run at tt (two, with a worst of 31.1 mV, before the clamp), so the offset is
 the figure that this crossing puts at risk.
+
+Limiter between the balun and the switch gates
+----------------------------------------------
+
+lo_limiter now sits between lo_balun's outputs and the switch gates. Its pair
+(40 um each) takes lop and lon as they leave the balun's coupling capacitors,
+biased at vsw, and its drains drive the switch gates through 0.15 pF with the
+same 1.8 kohm feeds to vsw. The 2 mA sink is 20 um long by 0.13 um, mirrored
+1:10 from a diode of the same length fed with 0.2 mA from vbp. The short sink
+is what made the stage work. Scratch idle runs on the extracted cores with the
+stage typed in gave these figures at the nine conditions, with equal loads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Spread of the offset, high gain and high linearity
+     - Imbalance at the switch gates
+   * - none (drawn balun alone)
+     - 23 and 24 mV
+     - 0.02 to 0.45 dB
+   * - before c_lop, 64 um by 0.5 um sink from vbn (fourth attempt)
+     - 24 and 22 mV
+     - 0.75 to 1.23 dB
+   * - after c_lop, 16 um by 0.13 um sink from its own diode
+     - 3.8 and 2.6 mV
+     - 0.03 to 0.17 dB
+   * - after c_lop, 20 um by 0.13 um sink from its own diode
+     - 5.5 and 4.2 mV
+     - 0.03 to 0.16 dB
+
+The tail ripple is unchanged, but a sink of a quarter the width and length has
+a small fraction of the drain capacitance, so little LO-rate current is left
+for the pair to steer to one side.
+
+The remaining offset is systematic, from the balun's phase lag of 1 to 2
+degrees that the pair passes on, and it changes sign with the LO polarity. It
+is centred by r_load_p, 1.7 % shorter than r_load_n, whose higher pole takes
+out that lag. In the scratch runs at tt a 2.4 % difference moved the offset by
+3.6 mV, and with the trim the offset spans -2.9 to 2.5 mV (high gain) and 0.6
+to 3.9 mV (high linearity) over eight of the nine conditions. The 2 mA sink was kept over 1.6 mA because the smaller drive left the
+high-linearity P1dB at ss_cold at -9.64 dBm against -9.21 dBm. The limiter
+adds 2.4 mW at tt in the high-linearity range.
+
+The limiter also cuts the mismatch part of the offset, because the balun's
+devices no longer reach the switch gates through an unbalanced drive. The
+first ``signoff sim signoff/thuvex.toml idle --corner tt`` with lo_limiter
+gave 1.5 mV without mismatch and 8.8 mV worst of the 30 seeds (standard
+deviation 4.9 mV), against 3.4 and 23.9 mV before. The balun's own phase
+error, read at its outputs now that the limiter loads them, is 3.1 degrees
+there.
 
 Switch gates above the supply at the fast, cold crossing
 --------------------------------------------------------

@@ -4,6 +4,7 @@
 xbias iref vbn vbp vg_a vg_b hilin vsw vdd vss bias_tree
 xgm rf tail hilin vg_b vg_a vbp vdd vss rf_gm
 xbalun lo lop lon vbn vbp vsw vdd vss lo_balun
-xsw tail lop lon ifxp ifxn vdd vss switch_pair
+xlimit lop lon gatep gaten vsw vbp vdd vss lo_limiter
+xsw tail gatep gaten ifxp ifxn vdd vss switch_pair
 xbuf ifxp ifxn ifp ifn vbn vdd vss if_buffer
 .ends thuvex

@@ -592,10 +592,11 @@ proc measure::idle {dir {options {}}} {
         set offset($range) [expr {1e3 * ([plot_mean $plot ifp $freq $settle]
                 - [plot_mean $plot ifn $freq $settle])}]
 
-        set plus [plot_tone $plot lop $freq $settle]
-        set minus [plot_tone $plot lon $freq $settle]
-        set balun($range) [balun $plus $minus]
-        lappend amplitudes [lindex $plus 0] [lindex $minus 0]
+        set balun($range) [balun [plot_tone $plot lop $freq $settle] \
+                [plot_tone $plot lon $freq $settle]]
+        foreach name {gatep gaten} {
+            lappend amplitudes [lindex [plot_tone $plot $name $freq $settle] 0]
+        }
 
         set supply [lmap v [vector $plot vdd] i [vector $plot i(vdd)] {
             expr {$v * $i}
@@ -603,11 +604,11 @@ proc measure::idle {dir {options {}}} {
         set power($range) [expr {-1e3 * [plot_average $plot "supply power" \
                 $supply $freq $settle]}]
 
-        # gate differential harmonic ratio
+        # switch-gate differential harmonic ratio
         foreach harmonic {1 2} {
             set gate($harmonic) [difference \
-                    [plot_phasor $plot lop $freq $settle "" $harmonic] \
-                    [plot_phasor $plot lon $freq $settle "" $harmonic]]
+                    [plot_phasor $plot gatep $freq $settle "" $harmonic] \
+                    [plot_phasor $plot gaten $freq $settle "" $harmonic]]
         }
         lappend ratios [expr {100.0 * $gate(2) / $gate(1)}]
 

@@ -68,8 +68,8 @@ proc gate_ratio {plus minus h2} {
     set im [expr {$ap * sin($dp * $::pi / 180) - $an * sin($dn * $::pi / 180)}]
     return [expr {100.0 * $h2 / hypot($re, $im)}]
 }
-set h2_pct [expr {max([gate_ratio {0.60 10} {0.55 -166} 0.03],
-        [gate_ratio {0.52 20} {0.62 -163} 0.01])}]
+set h2_pct [expr {max([gate_ratio {0.40 15} {0.38 -170} 0.02],
+        [gate_ratio {0.36 25} {0.39 -158} 0.015])}]
 
 foreach {name value tolerance} [list \
     offset_hg_mv 1.5 0.01 \
@@ -80,7 +80,7 @@ foreach {name value tolerance} [list \
     balun_imbalance_db [expr {20 * log10(0.62 / 0.52)}] 0.02 \
     power_hl_mw 3.60125 0.005 \
     power_hg_mw 4.80125 0.005 \
-    gate_amp_v 0.52 0.003 \
+    gate_amp_v 0.36 0.003 \
     gate_h2_pct $h2_pct 0.05 \
     lo_rl_db [expr {-20 * log10(0.2)}] 0.05 \
 ] {

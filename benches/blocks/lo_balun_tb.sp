@@ -1,4 +1,4 @@
-Thuvex lo_balun block testbench, 0 dBm LO into the switching pair
+Thuvex lo_balun block testbench, 0 dBm LO into the limiter and switching pair
 
 .param freq=2.44g
 
@@ -8,6 +8,7 @@ Thuvex lo_balun block testbench, 0 dBm LO into the switching pair
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2
 .include ../../build/xschem/lo_balun.spice
+.include ../../build/xschem/lo_limiter.spice
 
 * supplies and bias mirror from the 50 uA reference
 vdd vdd 0 {vdd}
@@ -22,9 +23,13 @@ rsource los lo 50
 
 xbalun lo lop lon vbn vbp vsw vdd 0 lo_balun
 
+* limiter on its own supply, so that supply_ma stays the balun's
+vdd_limit vdd_limit 0 {vdd}
+xlimit lop lon gatep gaten vsw vbp vdd_limit 0 lo_limiter
+
 * switching pair as drawn, tail from a six-unit sink
-xswp ifxn lop tail 0 sg13_lv_nmos w=10u l=0.13u ng=4 m=1
-xswn ifxp lon tail 0 sg13_lv_nmos w=10u l=0.13u ng=4 m=1
+xswp ifxn gatep tail 0 sg13_lv_nmos w=10u l=0.13u ng=4 m=1
+xswn ifxp gaten tail 0 sg13_lv_nmos w=10u l=0.13u ng=4 m=1
 xtail tail vbn 0 0 sg13_lv_nmos w=12u l=0.5u ng=6 m=1
 xloadn1 vdd loadn 0 rppd w=2u l=7.65u m=1 b=0
 xloadn2 loadn ifxn 0 rppd w=2u l=7.65u m=1 b=0
@@ -50,7 +55,7 @@ let cos1 = cos(2*pi*f0*time)*window
 let sin1 = sin(2*pi*f0*time)*window
 let norm = mean(window)/2
 
-* fundamental at each switch gate
+* fundamental at each balun output
 let pa = mean(v(lop)*cos1)/norm
 let pb = mean(v(lop)*sin1)/norm
 let na = mean(v(lon)*cos1)/norm

@@ -73,6 +73,7 @@ value="
 .include ../xschem/bias_tree.spice
 .include ../xschem/rf_gm.spice
 .include ../xschem/lo_balun.spice
+.include ../xschem/lo_limiter.spice
 .include ../xschem/switch_pair.spice
 .include ../xschem/if_buffer.spice
 

@@ -13,6 +13,7 @@ vhilin hilin vss 0
 xtree iref vbn vbp vg_a vg_b hilin vsw vdd vss bias_tree
 rlo lo vss 50
 xbalun lo lop lon vbn vbp vsw vdd vss lo_balun
+xlimit lop lon gatep gaten vsw vbp vdd vss lo_limiter
 
 vinp ifxp vss {vcm + vdiff / 2}
 vinn ifxn vss {vcm - vdiff / 2}

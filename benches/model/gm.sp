@@ -13,12 +13,13 @@ vrf rfs vss sin(0 {rfamp} {freq} 0 0 0)
 rrf rfs rf 50
 xgm rf drain hilin vg_b vg_a vbp vdd vss rf_gm
 
-* next stage, the switching pair driven by the balun from a 0 dBm LO
+* next stage, the switching pair driven by the balun and limiter from a 0 dBm LO
 vtail drain tail 0
 vlo los vss sin(0 0.632 {freq} 0 0 0)
 rlo los lo 50
 xbalun lo lop lon vbn vbp vsw vdd vss lo_balun
-xsw tail lop lon ifxp ifxn vdd vss switch_pair
+xlimit lop lon gatep gaten vsw vbp vdd vss lo_limiter
+xsw tail gatep gaten ifxp ifxn vdd vss switch_pair
 xbuf ifxp ifxn ifp ifn vbn vdd vss if_buffer
 cifp ifp vss 1p
 rifp ifp vss 10k

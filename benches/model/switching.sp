@@ -1,4 +1,4 @@
-* thuvex switch_pair with its loads and filter, driven by lo_balun, tail current from a source
+* thuvex switch_pair with its loads and filter, driven by lo_balun and lo_limiter, tail current from a source
 
 * itail_hg, itail_hl, irf_hg and irf_hl are the transconductor's DC and RF
 * tail currents, written beside this deck by tcl/model.tcl
@@ -16,9 +16,10 @@ xtree iref vbn vbp vg_a vg_b hilin vsw vdd vss bias_tree
 vlo los vss sin(0 0.632 {freq} 0 0 0)
 rlo los lo 50
 xbalun lo lop lon vbn vbp vsw vdd vss lo_balun
+xlimit lop lon gatep gaten vsw vbp vdd vss lo_limiter
 
 itail tail vss dc 0 sin({itail} {irf} {freq} 0 0 {rfphase})
-xsw tail lop lon ifxp ifxn vdd vss switch_pair
+xsw tail gatep gaten ifxp ifxn vdd vss switch_pair
 
 * load impedance probe, 1 A into ifxp and out of ifxn in the ac run
 iprobe ifxn ifxp dc 0 ac 1

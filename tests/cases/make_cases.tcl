@@ -168,12 +168,13 @@ foreach range {hg hl} {
 
 # idle runs
 
-# gamma is the LO pin reflection as {magnitude degrees}
+# gamma is the LO pin reflection as {magnitude degrees}, plus and minus are
+# the balun outputs and gates the switch gates after the limiter
 set idle {
     hg {offset 1.5e-3 plus {0.60 10} minus {0.55 -166} h2 0.03 vdd 1.2
-        current 4e-3 gamma {0.1 30}}
+        current 4e-3 gamma {0.1 30} gates {{0.40 15} {0.38 -170}} gate_h2 0.02}
     hl {offset -2.5e-3 plus {0.52 20} minus {0.62 -163} h2 0.01 vdd 1.2
-        current 3e-3 gamma {0.2 -60}}
+        current 3e-3 gamma {0.2 -60} gates {{0.36 25} {0.39 -158}} gate_h2 0.015}
 }
 file mkdir [file join $here idle]
 set seed 40
@@ -182,8 +183,10 @@ foreach range {hg hl} {
     lassign $gamma magnitude angle
     set incident {0.4 5}
     set reflected [list [expr {0.4 * $magnitude}] [expr {5 + $angle}]]
+    lassign $gates gate_plus gate_minus
     set script [string map [list @O $offset @P $plus @M $minus @H $h2 @V $vdd \
-            @C $current @I $incident @R $reflected] {
+            @C $current @I $incident @R $reflected @GP $gate_plus @GM $gate_minus \
+            @GH $gate_h2] {
         set f2 [expr {2 * $::flo}]
         list [expr {[wave {@I} $::flo $t] + [wave {@R} $::flo $t]}] \
              [expr {2 * [wave {@I} $::flo $t]}] \
@@ -192,11 +195,13 @@ foreach range {hg hl} {
              [expr {0.6 + @O / 2.0 + [cosine 0.02 $f2 0 $t]}] \
              [expr {0.6 - @O / 2.0 + [cosine 0.02 $f2 0 $t]}] \
              [expr {@V + [cosine 0.01 $f2 0 $t]}] \
-             [expr {-@C - [cosine 5e-4 $f2 60 $t]}]
+             [expr {-@C - [cosine 5e-4 $f2 60 $t]}] \
+             [expr {0.9 + [wave {@GP} $::flo $t] + [cosine @GH $f2 -40 $t]}] \
+             [expr {0.9 + [wave {@GM} $::flo $t]}]
     }]
     set times [grid 16e-9 [expr {1.0 / $flo / 32}] [incr seed]]
     save idle/idle_$range.raw [plot_text binary "idle $range" "Transient Analysis" \
-            {time v(lo) v(los) v(lop) v(lon) v(ifp) v(ifn) v(vdd) i(vdd)} \
+            {time v(lo) v(los) v(lop) v(lon) v(ifp) v(ifn) v(vdd) i(vdd) v(gatep) v(gaten)} \
             [rows $times $script]]
 }
 
