@@ -9,6 +9,7 @@ MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 NETGEN_SETUP = $(PDK_ROOT)/$(PDK)/libs.tech/netgen/ihp-sg13g2_setup.tcl
 # the commit whose label-grid schematics the drawn ones replace
 REPLACED = d63e065
+REDRAWN = lo_balun rf_gm switch_pair if_buffer bias_tree
 LAYOUTS = lo_balun switch_pair rf_gm
 
 .PHONY: netlist layout model extracted lo-drive iip3-model sim check-measure test if2mhz crossings redraw clean
@@ -232,7 +233,7 @@ redraw: netlist
 	{ echo "# make redraw: netgen lvs of each schematic of $(REPLACED), changed by tcl/redraw.tcl"; \
 	  echo "# with tests/cases/redraw/CELL.txt, against build/xschem/CELL.spice"; \
 	  echo "# source $$(git describe --always --dirty 2>/dev/null || echo unknown), $$(date -u +%Y-%m-%d)"; } > build/redraw/record.txt
-	for cell in $(CELLS); do \
+	for cell in $(REDRAWN); do \
 		git show $(REPLACED):xschem/$$cell.sch > build/redraw/$$cell.sch && \
 		git show $(REPLACED):xschem/$$cell.sym > build/redraw/$$cell.sym && \
 		HOME=$(CURDIR)/build/redraw/home xschem -n -s -q -x --rcfile xschem/xschemrc \
