@@ -3,8 +3,9 @@ Thuvex 2.4 GHz down-conversion mixer
 
 Thuvex is an inductorless down-conversion mixer for the 2.4 GHz receiver of
 a wearable health patch, on IHP SG13G2 with sg13_lv MOS at 1.2 V. A
-common-gate and common-source active balun takes a single-ended 0 dBm LO,
-matches it to 50 ohm and drives a single-balanced switching pair. A
+common-gate and common-source active balun takes a single-ended 0 dBm LO
+and matches it to 50 ohm, and a limiting differential pair restores its
+balance and drives a single-balanced switching pair. A
 common-source transconductor gives a high-gain range and, with the range pin
 high, a high-linearity range about 10 dB lower. The IF leaves through NMOS
 source followers, DC coupled, for a next stage of 1 pF and 10 kohm per leg.
@@ -16,23 +17,30 @@ Function
 
    rf ─┤50Ω├─┤C├─► rf_gm ──tail──► switch_pair ──ifxp, ifxn──► if_buffer ──► ifp, ifn
                    ▲   ▲ bleed         ▲     ▲
-     hilin ────────┤   │          lop  │     │ lon
+     hilin ────────┤   │        gatep  │     │ gaten
                    │   │               │     │
+                   │   │        lo_limiter (pair with a short sink, 2 mA)
+                   │   │               ▲     ▲
+                   │   │           lop │     │ lon
    lo ─┤C├─► lo_balun (common gate + common source) ──► switch-gate bias vsw
    iref ──► bias_tree ──► vbn, vbp, vg_a, vg_b
 
 The RF pin is terminated by a 50 ohm rppd resistor and coupled by cap_cmim to
 the transconductor rf_gm. Its drain current is commutated by the switching
 pair switch_pair into two 2.2 kohm rppd loads with a 0.22 pF differential
-filter. The balun lo_balun drives the switch gates in antiphase around a
-shared bias vsw, clamped below the supply by two diode-connected NMOS. The
+filter. The balun lo_balun turns the LO into two antiphase outputs, lop and
+lon, around a shared bias vsw, clamped below the supply by two
+diode-connected NMOS. The limiter lo_limiter, a differential pair with a
+short 2 mA sink and rppd loads, takes lop and lon and drives the switch
+gates around vsw, so that the balance at the gates does not follow the
+balun's over supply and temperature. The
 range pin hilin switches the transconductor's source degeneration and its
 bias replicas in bias_tree. The followers of if_buffer take their sink bias
 from the same tree, which is fed by the reference current at iref.
 
 lo_balun, switch_pair and rf_gm are drawn in Magic (doc/layout_lo_balun.png,
-doc/layout_switch_pair.png, doc/layout_rf_gm.png). bias_tree and if_buffer
-are schematics with estimated wire loads.
+doc/layout_switch_pair.png, doc/layout_rf_gm.png). lo_limiter, bias_tree and
+if_buffer are schematics with estimated wire loads.
 
 Ports
 -----
@@ -72,9 +80,9 @@ Electrical characteristics
 --------------------------
 
 Unless a row says otherwise, the figures come from ``signoff run
-signoff/thuvex.toml`` in ``.ci/run`` on a clean clone of commit 0fef087, with
-lo_balun, switch_pair and rf_gm extracted from their layouts and bias_tree and
-if_buffer on their schematics. Gain is the zero-IF conversion voltage gain from the RF pin to the
+signoff/thuvex.toml`` on commit 1249725 (SIGNOFF PASS), with lo_balun,
+switch_pair and rf_gm extracted from their layouts and lo_limiter, bias_tree
+and if_buffer on their schematics. Gain is the zero-IF conversion voltage gain from the RF pin to the
 differential IF, RF and LO at 2.44 GHz, from the IF DC at 0 and 90 degrees of
 RF phase less an RF-off run, with -30 dBm available at the RF source. The
 offset and mismatch rows take 30 fixed seeds.
@@ -82,29 +90,33 @@ offset and mismatch rows take 30 fixed seeds.
 ============================================== ======= ======= ======= ====== ================= =============
 Parameter                                      Minimum Typical Maximum Unit   Limit             Worst corner
 ============================================== ======= ======= ======= ====== ================= =============
-Conversion gain, high-gain range               13.95   16.20   17.91   dB     at least 10       ss_hot
-Conversion gain, high-linearity range          4.85    6.28    7.12    dB                       ss_hot
-Gain step between the ranges                   9.10    9.92    10.79   dB     8 to 12           ss_hot
-Input P1dB, high-linearity range (available)   -9.44   -6.82   -6.82   dBm    at least -10      ss_cold
-Balun phase error at 2.44 GHz                  1.62    2.02    3.51    deg    at most 6         ss_hot
-Balun phase error, 30 seeds at tt              1.47            2.57    deg    at most 6
-Balun amplitude imbalance (stretch)            0.02    0.08    0.38    dB     at most 0.5       ff_cold
-IF offset, 30 seeds at tt                      0.43            23.9    mV     at most 30
-IF offset, 30 seeds at every corner            0.37            23.9    mV     at most 30
-Supply power, high-linearity range, LO on              7.05            mW     at most 11 at tt
-Supply power, high-gain range, LO on           6.08    7.55    8.98    mW
-Noise figure, SSB, high gain, estimate         14.2    15.5    16.9    dB     at most 14        ss_hot
+Conversion gain, high-gain range               13.98   16.21   17.76   dB     at least 10       ss_hot
+Conversion gain, high-linearity range          4.86    6.22    6.97    dB                       ss_hot
+Gain step between the ranges                   9.12    9.99    10.79   dB     8 to 12           ss_hot
+Input P1dB, high-linearity range (available)   -9.27   -6.57   -6.37   dBm    at least -10      ss_cold
+Balun phase error at 2.44 GHz                  2.69    3.09    4.35    deg    at most 6         ss_hot
+Balun phase error, 30 seeds at tt              2.47            3.70    deg    at most 6
+Balun amplitude imbalance (stretch)            0.04    0.04    0.35    dB     at most 0.5       ff_cold
+IF offset, 30 seeds at tt                      1.10            8.82    mV     at most 30
+IF offset, 30 seeds at every corner            0.63            12.84   mV     at most 30        ss_cold
+Supply power, high-linearity range, LO on              9.47            mW     at most 11 at tt
+Supply power, high-gain range, LO on           7.94    9.97    11.90   mW
+Noise figure, SSB, high gain, estimate         14.37   15.48   17.12   dB     at most 14        ss_hot
 ============================================== ======= ======= ======= ====== ================= =============
 
-The P1dB maximum is the tt figure because ff_cold gives -6.97 dBm and ss_hot
--7.39 dBm. Supply power at the other corners is 5.99 to 8.43 mW in the
-high-linearity range. The offset's standard deviation over the 30 seeds is
-7.9 to 9.8 mV, with the worst sample 23.2 mV at ss_hot, 23.8 mV at ss_cold
-and 19.7 mV at ff_cold. Without mismatch the offset is at most 3.5 mV at the
-four corners, but the crossings of the ranges take it to 17.2 mV at ff,
-85 C and 1.08 V, where the worst of 30 seeds is 35.3 mV (runs/crossings.txt,
-extracted). That crossing is outside the specification's four corners and is
-listed in signoff/pending.
+The balun figures are read at the balun's outputs, lop and lon, where the
+limiter loads them. Supply power at the other corners is 7.50 to 11.34 mW in
+the high-linearity range, the highest at ff_cold; the limiter takes 2.4 mW of
+it at tt. The offset's sample standard deviation over the 30 seeds is 4.4 to
+5.6 mV per range, with the worst sample 10.04 mV at ss_hot, 12.84 mV at
+ss_cold and 10.13 mV at ff_cold (a scratch reading of the run's idle
+figures). Without mismatch the offset is at most 3.1 mV at the four corners
+and at most 4.7 mV at the five crossings of ``make crossings``
+(runs/crossings.txt, commit 1249725, extracted), where every row of
+benches/crossings.toml holds. There the worst of 30 seeds at ff, 85 C and
+1.08 V is 10.5 mV. The balun's imbalance reaches 0.52 dB at that crossing,
+over the stretch goal's 0.5 dB, which the specification sets at its four
+corners; it is listed in signoff/pending.
 
 The noise figure row is a stretch goal of the specification, like the
 imbalance row. It is an estimate from two .noise runs with the LO held at
@@ -114,7 +126,7 @@ misses the specification's stretch goal of 14 dB.
 Linearity
 ~~~~~~~~~
 
-``make iip3`` (runs/iip3.txt) runs two equal tones at 2.47 and 2.48 GHz
+``make iip3`` (runs/iip3.txt, commit 1249725) runs two equal tones at 2.47 and 2.48 GHz
 against the 2.44 GHz LO on the transistors at tt with the extracted cores.
 The IF tones fall at 30 and 40 MHz and the third-order products at 20 and
 50 MHz, all inside the IF bandwidth, and each level is read over 100 ns, one
@@ -124,15 +136,15 @@ fitted through four levels 3 dB apart.
 =================== ============ ============= ========= ========== ============
 Range               Tones (dBm)  IIP3          OIP3      Slope 1    Slope 3
 =================== ============ ============= ========= ========== ============
-High gain           -40 to -31   -5.4 dBm      -0.4 dBV  0.99       2.93
-High linearity      -30 to -21   +1.9 dBm      -2.7 dBV  0.99       2.96
+High gain           -40 to -31   -4.2 dBm      +0.9 dBV  1.00       2.91
+High linearity      -30 to -21   +3.0 dBm      -1.5 dBV  0.99       3.06
 =================== ============ ============= ========= ========== ============
 
 OIP3 is given as the differential IF amplitude. ``make gain-power``
-(runs/gain_power.txt) steps the RF from -40 to 0 dBm in the zero-IF method on
-the same netlists and gives an input P1dB of -13.8 dBm in the high-gain range
-and -6.9 dBm in the high-linearity range (-6.8 dBm in the signoff run's
-compress bench). The gain at -40 dBm is 16.1 dB and 6.1 dB.
+(runs/gain_power.txt, commit 1249725) steps the RF from -40 to 0 dBm in the
+zero-IF method on the same netlists and gives an input P1dB of -13.9 dBm in
+the high-gain range and -6.5 dBm in the high-linearity range (-6.57 dBm in
+the signoff run's compress bench). The gain at -40 dBm is 16.2 dB and 6.2 dB.
 
 .. image:: gain_power.png
 
@@ -148,8 +160,8 @@ ss_cold and 0.54 to 0.57 V at ff_cold (idle benches of the run named above,
 mean of ifp and ifn). A next stage must accept 0.19 to 0.57 V of input common
 mode. The IF pole of the switch-drain loads is 155 MHz at tt (the model
 bench's ac run of the extracted switch_pair in the run named above, 4.09
-kohm differential and 251 fF). The
-lowest switch-drain level at the high-linearity P1dB is 0.59 V at ss_cold,
+kohm differential and 251 fF). The lowest switch-drain level at the
+high-linearity P1dB is 0.58 V at ss_cold,
 which keeps the follower sinks saturated.
 
 Input match
@@ -158,8 +170,8 @@ Input match
 ============================= ======== ======== ======== ======== ====== ====================================
 Parameter                     tt       ss_hot   ss_cold  ff_cold  Unit   Source
 ============================= ======== ======== ======== ======== ====== ====================================
-LO return loss, 0 dBm drive   5.4      5.2      5.3      5.6      dB     idle bench, fundamental at the pin
-RF return loss, small signal  14.7     14.1     14.8     13.8     dB     input shunt fitted by the model bench
+LO return loss, 0 dBm drive   5.3      5.2      5.3      5.6      dB     idle bench, fundamental at the pin
+RF return loss, small signal  15.3     14.3     15.5     14.5     dB     input shunt fitted by the model bench
 ============================= ======== ======== ======== ======== ====== ====================================
 
 Both rows come from the signoff run named above, on the extracted cores.
@@ -168,23 +180,24 @@ source with about 150 ohm in parallel with 0.42 pF (model bench, tt), so
 most of the drive is reflected. The balun is sized for the switch-gate swing,
 not for match, and the gain holds over the LO range below. The RF pin is the
 50 ohm rppd termination in parallel with the coupling capacitor and the
-transconductor's gate. The RF return loss is computed from the shunt
-resistance and capacitance that the model bench fits from the rf_gm block run
-at -36 dBm with the LO on (36.7 to 41.0 ohm with 393 to 466 fF), at the
-corners of the model run named under Behavioural model.
+transconductor's gate. The RF return loss is the reflection against 50 ohm at
+2.44 GHz of the shunt resistance and capacitance that the model bench fits
+from the rf_gm block run at -36 dBm with the LO on (37.6 to 42.5 ohm with 405
+to 431 fF), computed from the model bench's figures of the run named above.
 
 LO drive
 ~~~~~~~~
 
-``make lo-drive`` (runs/lo_drive.txt) runs the zero-IF bench at tt on the
-extracted cores for four LO levels.
+``make lo-drive`` (runs/lo_drive.txt, commit 1249725) runs the zero-IF
+bench at tt on the extracted cores for four LO levels. The limiter holds the
+switch-gate swing, so the gain moves by 0.2 dB at most over the range.
 
 ================ ========= ========= ========= ========= ======
 LO available     -6        -3        0         +3        dBm
 ================ ========= ========= ========= ========= ======
-High-gain gain   15.06     15.71     16.20     16.45     dB
-High-linearity   5.37      5.85      6.28      6.55      dB
-Gain step        9.68      9.86      9.92      9.90      dB
+High-gain gain   16.01     16.15     16.21     16.21     dB
+High-linearity   6.09      6.19      6.22      6.20      dB
+Gain step        9.92      9.96      9.99      10.01     dB
 ================ ========= ========= ========= ========= ======
 
 Characteristics over corners
@@ -200,7 +213,7 @@ The three plots are drawn by ``make plots`` (tcl/plots.tcl) from the
 values.csv of the signoff run named above. The same command draws the two
 linearity plots from runs/gain_power.txt and runs/iip3.txt, and the pictures
 of the cores from the flat copies that ``make check-rules`` writes of the
-layouts of commit 0fef087.
+layouts of commit 1249725.
 
 Behavioural model
 -----------------
@@ -240,20 +253,22 @@ difference to 1 dB. The signoff run named above gives:
 ========= ============ ============ ============ ============
 Corner    High gain    High lin.    Error (hg)   Error (hl)
 ========= ============ ============ ============ ============
-tt        16.20        6.28         +0.18        +0.38
-ss_hot    13.95        4.85         +0.28        +0.54
-ss_cold   17.91        7.12         +0.13        +0.30
-ff_cold   16.12        6.42         +0.15        +0.36
+tt        16.21        6.22         +0.04        -0.13
+ss_hot    13.98        4.86         -0.02        +0.01
+ss_cold   17.76        6.97         +0.29        +0.17
+ff_cold   16.19        6.41         -0.18        -0.34
 ========= ============ ============ ============ ============
 
 The gains are the transistors' (extracted cores), the errors are the model
-less the transistors. The remaining error in the high-linearity range is the
-switching gain, which the whole mixer shows 0.3 dB lower than the block bench
-with a current-source tail.
+less the transistors. The largest error, -0.34 dB at ff_cold in the
+high-linearity range, is within the 1 dB of model_agreement. The model has no
+lo_limiter of its own: its switching function is fitted from the switching
+bench, which drives the switch gates through the limiter as the mixer does.
 
-``make iip3-model`` (runs/iip3_model.txt) runs the two-tone bench on the
-model at each corner. The model's intercept is 3.5 dB (high gain) and 3.0 dB
-(high linearity) above the transistors at tt (-1.9 and +5.0 dBm), because its
+``make iip3-model`` (runs/iip3_model.txt, commit 1249725) runs the two-tone
+bench on the model at each corner. The model's intercept is 2.6 dB (high
+gain) and 2.0 dB (high linearity) above the transistors at tt (-1.7 and
++5.0 dBm), because its
 cubic is the transconductor's alone and the switches and followers add
 third-order products of their own. Use the transistor figures above for
 linearity, and the model for gain, range, IF pole and compression of the
@@ -263,8 +278,9 @@ Integration
 -----------
 
 xschem/thuvex.sym places the mixer in an xschem testbench and netlists as
-netlist/thuvex.spice, which needs the five leaf netlists (build/xschem/ or
+netlist/thuvex.spice, which needs the six leaf netlists (build/xschem/ or
 the extracted cores). benches/example/thuvex_tb.sch is a testbench built on
 it, with 50 ohm RF and LO sources, the reference, the range pin and the next
 stage. ``make example`` runs it at tt with a 20 MHz IF on the schematic cores,
-and a run on the sources of commit 0fef087 gave 62.3 mV of differential IF for 9.17 mV at the RF pin (16.6 dB).
+and a run on the sources of commit 1249725 gave 62.7 mV of differential IF
+for 9.12 mV at the RF pin (16.7 dB).

@@ -147,8 +147,8 @@ earlier 0.39 pF IF filter):
 
 No trim holds 5 mV at every corner, because the balun's balance itself moves
 with the corner (0.01 dB at ss_cold, 0.33 dB at ff_cold with the last trim).
-The third trim is kept and the row stays in signoff/pending. The next step is a
-balun whose balance holds over the corners.
+The third trim was kept and the row stayed in signoff/pending. The next step
+was a balun whose balance holds over the corners (the sections below).
 
 IF filter pole below 100 MHz
 ----------------------------
@@ -491,7 +491,8 @@ at another current density than m_cs and with its source near vdd minus its
 Vgs, so their gm ratio need not track; this was not separated further. A fix
 needs a common-source branch with the headroom of the common-gate one and a gm
 ratio that tracks, which changes the drawn lo_balun and its trim at every
-corner. It is not made yet, and the crossing miss stands in signoff/pending.
+corner. It was not made: lo_limiter, below, takes the balance at the switch
+gates off the balun's instead.
 
 Three changes of the common-source branch were then tried in scratch idle runs
 on the extracted netlists, edited in place, at nine conditions: tt at 27 C and
@@ -597,6 +598,40 @@ deviation 4.9 mV), against 3.4 and 23.9 mV before. The balun's own phase
 error, read at its outputs now that the limiter loads them, is 3.1 degrees
 there.
 
+``make crossings`` on commit 1249725 (runs/crossings.txt, extracted cores,
+schematic lo_limiter) meets every row that it runs at all five crossings. The
+offset without mismatch is at most 4.71 mV (ss, -20 C, 1.08 V with bcs
+passives) and 0.90 mV at ff, 85 C and 1.08 V, where it was 17.2 mV without
+the limiter. The 30 mismatch seeds there (``signoff sim
+benches/crossings.toml idle --corner ff_hot_low --samples 30``, extracted, on
+commit 1249725) give 10.5 mV at worst with a standard deviation of 4.5 mV
+(high linearity) and 4.7 mV (high gain), against 35.3 mV and 7.6 to 7.9 mV
+without the limiter.
+
+Balun imbalance at the hot, low crossing
+----------------------------------------
+
+The balun's amplitude imbalance, a stretch row of 0.5 dB at the
+specification's four corners (0.35 dB at worst, ff_cold), reaches 0.52 dB at
+ff, 85 C and 1.08 V in the idle bench of ``make crossings`` and 0.63 dB in the
+balun's block bench there. It follows temperature: read with its sign (lop
+over lon, a scratch Tcl reading of the crossing run's idle waveforms), it is
++0.52 dB at ff, 85 C and 1.08 V, -0.23 dB at ss, -20 C with bcs passives,
+-0.27 dB at ff, -20 C with wcs passives and -0.04 to -0.08 dB at sf and fs.
+With ff_cold at -0.35 dB the spread is 0.87 dB against the 1 dB window.
+
+One attempt, on a scratch copy: r_cs 2.87 um long instead of 2.83 um, in the
+schematic and the layout, to move every reading down by 0.05 dB. ``signoff
+sim benches/crossings.toml idle --corner CORNER --samples 0`` (extracted) gave
+0.48 dB at ff, 85 C and 1.08 V, but 0.42 dB at ff_cold in ``signoff sim
+signoff/thuvex.toml idle --corner ff_cold --samples 0`` and 5.05 mV of offset
+without mismatch at ss, -20 C and 1.08 V with bcs passives, over the 5 mV
+row, because r_cs also sets the balun's phase that the limiter's r_load_p
+trim centres. The attempt was not kept. A balance that holds over
+temperature needs the two branches' gains to track, which this trim cannot
+give; the case is listed in signoff/pending as a stretch row missed at a
+crossing.
+
 Switch gates above the supply at the fast, cold crossing
 --------------------------------------------------------
 
@@ -669,8 +704,10 @@ tt) gave third-order slopes of 1.4 (high gain) and 1.8 (high linearity),
 because its products sat near -93 dBV at the lowest levels. With 2 ps steps
 the slopes are 3.00 in both ranges, and the run still takes seconds, so
 ``tclsh tcl/model.tcl iip3`` passes ``-D step=2p`` to the deck. The model's
-intercept (-1.9 and +5.0 dBm at tt, runs/iip3_model.txt) is 3.5 and 3.0 dB
-above the transistors', because its cubic is the transconductor's alone.
+intercept at tt was -1.9 and +5.0 dBm, 3.5 and 3.0 dB above the transistors',
+because its cubic is the transconductor's alone. With lo_limiter (commit
+1249725, runs/iip3_model.txt and runs/iip3.txt) it is -1.7 and +5.0 dBm, 2.6
+and 2.0 dB above the transistors' -4.2 and +3.0 dBm.
 
 Model fault too weak on the follower sinks
 ------------------------------------------

@@ -5,11 +5,12 @@ The plan was reviewed before design work by reading and hand calculation, with
 concrete cases worked through for headroom, range, budgets and run time. A
 second reading of the plan and the specification added C1 and C2. The first
 cut was then read and rerun, and the plan's settling, device-voltage and layout
-parts were reviewed in the same way, which added R7 to R12. Each finding below
+parts were reviewed in the same way, which added R7 to R12, and the first
+run of the crossings added R13. Each finding below
 gives the failing case, its severity, the fix or the reason for none, and the
 run or test that covers it. Figures quoted for R1 to R6, C1 and C2 are from the
 first cut's schematic netlists in ``signoff run signoff/thuvex.toml``. Figures
-for R7 to R12 are from the extracted cores and name their runs.
+for R7 to R13 are from the extracted cores and name their runs.
 
 .. list-table::
    :header-rows: 1
@@ -154,6 +155,18 @@ for R7 to R12 are from the extracted cores and name their runs.
        the settling within 0.001 mV of 4 ps (scratch copies of the signoff
        runs at tt and ss_cold or ss_hot, extracted).
      - The CI time of the landing (README).
+   * - R13
+     - The first ``make crossings`` gave 17.2 mV of offset without mismatch
+       at ff, 85 C and 1.08 V, and 35.3 mV worst of 30 seeds there, because
+       the balun's balance at the switch gates moves with supply and
+       temperature.
+     - high
+     - lo_limiter, a differential pair with a short 2 mA sink, takes lop and
+       lon after the balun's coupling capacitors and drives the switch gates,
+       so their balance no longer follows the balun's. ``make crossings`` on
+       commit 1249725 gives at most 4.71 mV without mismatch (0.90 mV at ff,
+       85 C and 1.08 V) and 10.5 mV worst of the 30 seeds there.
+     - offset_systematic and offset_corners, and runs/crossings.txt.
 
 The replica cascodes in bias_tree close a local loop around each replica
 finger, which the plan did not have. A step of iref from 0 to 50 uA was run

@@ -315,7 +315,8 @@ proc plots::data_file {options name} {
 
 # signoff's netlist column reads schematic as soon as one cell has no layout,
 # and signoff/thuvex.toml gives layouts to every drawn core, so a schematic
-# row there is the extracted cores with bias_tree and if_buffer on schematics
+# row there is the extracted cores with lo_limiter, bias_tree and if_buffer on
+# schematics
 proc plots::from_label {netlists} {
     set labels [lmap netlist $netlists {
         expr {$netlist eq "schematic" ? "extracted cores" : $netlist}

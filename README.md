@@ -1,46 +1,49 @@
 # Thuvex
 
-Thuvex is an inductorless 2.44 GHz down-conversion mixer IP for the receiver of a wearable health patch, on IHP SG13G2 with sg13_lv MOS at 1.2 V. A common-gate and common-source active balun takes a 0 dBm single-ended LO, matches it to 50 ohm and drives a single-balanced switching pair. A common-source transconductor with a range pin gives a high-gain range and a high-linearity range about 10 dB lower. The IF leaves through NMOS source followers, DC coupled.
+Thuvex is an inductorless 2.44 GHz down-conversion mixer IP for the receiver of a wearable health patch, on IHP SG13G2 with sg13_lv MOS at 1.2 V. A common-gate and common-source active balun takes a 0 dBm single-ended LO and matches it to 50 ohm, and a limiting differential pair restores its balance and drives a single-balanced switching pair. A common-source transconductor with a range pin gives a high-gain range and a high-linearity range about 10 dB lower. The IF leaves through NMOS source followers, DC coupled.
 
 ```
  rf ─┤50Ω├─┤C├─► rf_gm ──tail──► switch_pair ──ifxp, ifxn──► if_buffer ──► ifp, ifn
                  ▲   ▲ bleed         ▲     ▲     (2.2 kΩ loads,             (1 pF ∥ 10 kΩ
-   hilin ────────┤   │          lop  │     │ lon   0.22 pF filter)            per leg)
+   hilin ────────┤   │        gatep  │     │ gaten 0.22 pF filter)            per leg)
                  │   │               │     │
+                 │   │        lo_limiter (pair with a short sink, 2 mA)
+                 │   │               ▲     ▲
+                 │   │           lop │     │ lon
  lo ─┤C├─► lo_balun (common gate + common source) ──► shared switch-gate bias vsw
  iref ──► bias_tree ──► vbn, vbp, vg_a, vg_b (replicas of the transconductor fingers)
 ```
 
 ## Results
 
-Figures on the extracted cores (lo_balun, switch_pair and rf_gm from their layouts, bias_tree and if_buffer on their schematics), settled, from `signoff run signoff/thuvex.toml` in `.ci/run` on a clean clone of commit 0fef087, which gave the same figures as the earlier run on 8e1879f for every row that both ran. The mismatch rows take 30 fixed seeds. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
+Figures on the extracted cores (lo_balun, switch_pair and rf_gm from their layouts, lo_limiter, bias_tree and if_buffer on their schematics), settled, from `signoff run signoff/thuvex.toml` on commit 1249725 (SIGNOFF PASS). The mismatch rows take 30 fixed seeds. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. The balun figures are read at the balun's outputs (lop, lon), and the gate figures at the switch gates (gatep, gaten).
 
 | Figure | tt | Worst corner | Limit |
 |---|---|---|---|
 | Conversion gain, high-gain range | 16.2 dB | 14.0 dB (ss_hot) | at least 10 dB |
-| Conversion gain, high-linearity range | 6.3 dB | 4.8 dB (ss_hot) | |
-| Gain step | 9.9 dB | 9.1 to 10.8 dB | 8 to 12 dB |
-| Input P1dB, high-linearity range | -6.8 dBm | -9.44 dBm (ss_cold) | at least -10 dBm |
-| Balun phase error | 2.0 deg | 3.5 deg (ss_hot) | at most 6 deg |
-| Balun phase error, worst of 30 samples | 2.6 deg | | at most 6 deg |
-| Balun amplitude imbalance (stretch) | 0.08 dB | 0.37 dB (ff_cold) | at most 0.5 dB |
-| IF offset, worst of 30 samples | 23.9 mV | 23.9 mV (tt) | at most 30 mV |
-| IF offset without mismatch, worse range | 3.4 mV | 3.5 mV (ff_cold) | 5 mV, project row |
-| Offset settling, idle window against 100 ns | 0.07 mV | 0.20 mV (ss_cold) | 0.5 mV, project row |
+| Conversion gain, high-linearity range | 6.2 dB | 4.9 dB (ss_hot) | |
+| Gain step | 10.0 dB | 9.1 to 10.8 dB | 8 to 12 dB |
+| Input P1dB, high-linearity range | -6.6 dBm | -9.27 dBm (ss_cold) | at least -10 dBm |
+| Balun phase error | 3.1 deg | 4.3 deg (ss_hot) | at most 6 deg |
+| Balun phase error, worst of 30 samples | 3.7 deg | | at most 6 deg |
+| Balun amplitude imbalance (stretch) | 0.04 dB | 0.35 dB (ff_cold) | at most 0.5 dB |
+| IF offset, worst of 30 samples | 8.8 mV | 12.8 mV (ss_cold) | at most 30 mV |
+| IF offset without mismatch, worse range | 1.5 mV | 3.1 mV (ff_cold) | 5 mV, project row |
+| Offset settling, idle window against 100 ns | 0.04 mV | 0.11 mV (ss_cold) | 0.5 mV, project row |
 | Largest device terminal-pair voltage | 1.20 V | 1.32 V (ff_cold) | 1.32 V, project row |
-| Lowest switch drain at the high-linearity P1dB | 0.70 V | 0.59 V (ss_cold) | 0.56 V, project row |
-| Supply power, high-linearity range, LO on | 7.05 mW | | at most 11 mW |
-| SSB noise figure, estimate (stretch) | 15.5 dB | 16.9 dB (ss_hot) | at most 14 dB |
-| LO return loss at the fundamental, 0 dBm drive | 5.4 dB | 5.2 dB (ss_hot) | stated |
-| Model against transistors, zero-IF gain, worse range | 0.38 dB | 0.54 dB (ss_hot) | at most 1 dB |
+| Lowest switch drain at the high-linearity P1dB | 0.68 V | 0.58 V (ss_cold) | 0.56 V, project row |
+| Supply power, high-linearity range, LO on | 9.47 mW | | at most 11 mW |
+| SSB noise figure, estimate (stretch) | 15.5 dB | 17.1 dB (ss_hot) | at most 14 dB |
+| LO return loss at the fundamental, 0 dBm drive | 5.3 dB | 5.2 dB (ss_hot) | stated |
+| Model against transistors, zero-IF gain, worse range | 0.13 dB | 0.34 dB (ff_cold) | at most 1 dB |
 
-The offset's standard deviation over the 30 seeds is 7.9 to 9.8 mV, and the worst sample is 23.2 mV at ss_hot and 19.7 mV at ff_cold. The extracted mirror-pair capacitances of lop and lon differ by at most 0.04 fF, and the extracted tail carries 36.4 fF (5.9 fF in switch_pair and 30.5 fF in rf_gm). The whole of `.ci/run` on that clone took 24.0 minutes on 8 cores, and signoff ended SIGNOFF PASS on signoff/thuvex.toml and on the three analog configurations.
+The offset's sample standard deviation over the 30 seeds is 4.4 to 5.6 mV per range, and the worst sample is 10.0 mV at ss_hot and 10.1 mV at ff_cold. The extracted mirror-pair capacitances of lop and lon differ by at most 0.04 fF. The zero-IF gain takes the RF-off run's pin phasor off the RF pin, so that the LO leakage there is not counted as RF.
 
-The model row comes from the same run (fit on the extracted cores, model minus transistors, +0.13 to +0.28 dB in the high-gain range and +0.30 to +0.54 dB in the high-linearity range). The two-tone IIP3 at tt on the extracted cores is -5.4 dBm (high gain) and +1.9 dBm (high linearity) per tone (runs/iip3.txt), and the gain holds within 1.2 dB for an LO from -6 to +3 dBm (runs/lo_drive.txt). doc/datasheet.rst gives every figure with its run.
+The model row comes from the same run (fit on the extracted cores, model minus transistors, -0.18 to +0.29 dB in the high-gain range and -0.34 to +0.17 dB in the high-linearity range). The two-tone IIP3 at tt on the extracted cores is -4.2 dBm (high gain) and +3.0 dBm (high linearity) per tone (runs/iip3.txt), and the gain holds within 0.2 dB for an LO from -6 to +3 dBm (runs/lo_drive.txt), both recorded on commit 1249725. doc/datasheet.rst gives every figure with its run.
 
-The 2 MHz IF run (`make if2mhz`, RF 2.44 GHz against LO 2.438 GHz at tt, extracted cores) is recorded in runs/if2mhz.txt with the command that made it. It gives 57.6 mV of differential IF for 9.1 mV at the RF pin, 16.0 dB, against 16.2 dB at zero IF.
+The 2 MHz IF run (`make if2mhz`, RF 2.44 GHz against LO 2.438 GHz at tt, extracted cores) is recorded in runs/if2mhz.txt with the command that made it. On commit 1249725 it gives 58.6 mV of differential IF for 9.06 mV at the RF pin, 16.2 dB, the same as at zero IF.
 
-`make crossings` runs the whole mixer's idle, zeroif and compress benches and each core's block bench once at five crossings of the ranges (runs/crossings.txt). Gain, gain step, P1dB, device voltages, balun phase, IF pole and transconductance step hold at all five. The offset without mismatch reaches 17.2 mV at ff, 85 C and 1.08 V, where the worst of 30 seeds is 35.3 mV. It is listed in signoff/pending, with its cause and the attempts in doc/design_notes.rst.
+`make crossings` runs the whole mixer's idle, zeroif and compress benches and each core's block bench once at five crossings of the ranges (runs/crossings.txt, commit 1249725). Every row of benches/crossings.toml holds at all five. The offset without mismatch is at most 4.7 mV (ss, -20 C, 1.08 V with bcs passives), and at ff, 85 C and 1.08 V, where it reached 17.2 mV before lo_limiter, it is 0.9 mV. The 30 mismatch seeds there (`signoff sim benches/crossings.toml idle --corner ff_hot_low --samples 30`, extracted) give 10.5 mV at worst, against 35.3 mV before, with a standard deviation of 4.5 to 4.7 mV. The balun's amplitude imbalance, a stretch row at the specification's corners, reaches 0.52 dB at ff, 85 C and 1.08 V, and is listed in signoff/pending. doc/design_notes.rst records the limiter and the attempts before it.
 
 Open items, including every unmet row and every part not built yet, are listed in signoff/pending.
 
@@ -55,7 +58,7 @@ Open items, including every unmet row and every part not built yet, are listed i
 | iref | input | Bias reference, 50 uA sunk out of the pin by the next level |
 | vdd, vss | supply | 1.2 V nominal, 1.08 V to 1.32 V |
 
-The IF common mode with the LO on is 0.42 V (high gain) and 0.39 V (high linearity) at tt, 0.19 to 0.24 V at ss_cold, 0.30 to 0.35 V at ss_hot and 0.54 to 0.57 V at ff_cold (idle benches of the run named under Results, mean of ifp and ifn over the read window), because the bleed keeps the load current between 0.15 and 0.3 mA in both ranges.
+The IF common mode with the LO on is 0.42 V (high gain) and 0.39 V (high linearity) at tt, 0.19 to 0.25 V at ss_cold, 0.30 to 0.36 V at ss_hot and 0.54 to 0.57 V at ff_cold (idle benches of the run named under Results, mean of ifp and ifn over the read window), because the bleed keeps the load current between 0.15 and 0.3 mA in both ranges.
 
 ## Use
 
@@ -98,7 +101,7 @@ and the tests, the same as CI, are:
 
 ## Tools
 
-ngspice 45 with the kit's OSDI models, OpenVAF, xschem, Magic, netgen, Tcl 8.6 with tcltest, GNU make, signoff, and the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk). The leaf schematics are drawn in xschem, the top level netlist/thuvex.spice is hand-written, and each drawn core is one Magic Tcl script that places the kit's device generators and draws every wire.
+ngspice 45 with the kit's OSDI models, OpenVAF, xschem, Magic, netgen, Tcl 8.6 with tcltest, GNU make, signoff, gnuplot for `make plots` only, and the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk). The leaf schematics are drawn in xschem, the top level netlist/thuvex.spice is hand-written, and each drawn core is one Magic Tcl script that places the kit's device generators and draws every wire.
 
 ## Files
 
