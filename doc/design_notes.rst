@@ -596,7 +596,9 @@ first ``signoff sim signoff/thuvex.toml idle --corner tt`` with lo_limiter
 gave 1.5 mV without mismatch and 8.8 mV worst of the 30 seeds (standard
 deviation 4.9 mV), against 3.4 and 23.9 mV before. The balun's own phase
 error, read at its outputs now that the limiter loads them, is 3.1 degrees
-there.
+there. lo_limiter is a schematic with estimated wire loads of 5 fF on each
+drain and gate and 3 fF on its tail; its layout is not drawn yet and stands in
+signoff/pending.
 
 ``make crossings`` on commit 1249725 (runs/crossings.txt, extracted cores,
 schematic lo_limiter) meets every row that it runs at all five crossings. The

@@ -27,8 +27,9 @@ xloadp2 loadp ifxp 0 rppd w=2u l=7.65u m=1 b=0
 xfilter_a ifxp ifxn cap_cmim w=8.4u l=8.4u m=1
 xfilter_b ifxn ifxp cap_cmim w=8.4u l=8.4u m=1
 
-* lo drive as the balun delivers it, antiphase through the drain loads and coupling
-* loamp puts 0.40 V of fundamental on each switch gate
+* lo drive at the switch gates, antiphase through a drain resistance and coupling,
+* a stand-in for lo_limiter's outputs: loamp puts 0.40 V of fundamental on each
+* switch gate, where lo_limiter gives 0.36 V at tt (idle bench)
 vdrive_p drive_p 0 sin({vdd} {loamp} {freq} 0 0 0)
 vdrive_n drive_n 0 sin({vdd} {loamp} {freq} 0 0 180)
 xr_drive_p drive_p balun_p 0 rppd w=4u l=2.05u m=1 b=0
