@@ -9,8 +9,12 @@ MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 NETGEN_SETUP = $(PDK_ROOT)/$(PDK)/libs.tech/netgen/ihp-sg13g2_setup.tcl
 # the commit whose label-grid schematics the drawn ones replace
 REPLACED = d63e065
+# the cells drawn over those label grids; lo_limiter was drawn new
 REDRAWN = lo_balun rf_gm switch_pair if_buffer bias_tree
 LAYOUTS = lo_balun switch_pair rf_gm
+# the netlists that the records run, named in each record's header
+VIEWS = extracted lo_balun, switch_pair and rf_gm, schematic lo_limiter, bias_tree and if_buffer
+CORES = transistors, $(VIEWS)
 
 .PHONY: netlist layout model extracted lo-drive iip3-model sim check-measure test if2mhz crossings redraw clean
 
@@ -79,7 +83,7 @@ build/%/.spiceinit:
 if2mhz: extracted build/if2mhz/.spiceinit
 	cd build/if2mhz && ngspice -b $(CURDIR)/benches/if2mhz.sp > ngspice.log 2>&1
 	tclsh tcl/measure.tcl if2mhz build/if2mhz/if2mhz.raw -settle 20e-9 -fif 2e6 > build/if2mhz/figures.txt
-	{ echo "# make if2mhz: benches/if2mhz.sp at tt, extracted lo_balun, switch_pair and rf_gm, schematic lo_limiter, bias_tree and if_buffer, then"; \
+	{ echo "# make if2mhz: benches/if2mhz.sp at tt, $(VIEWS), then"; \
 	  echo "# tclsh tcl/measure.tcl if2mhz build/if2mhz/if2mhz.raw -settle 20e-9 -fif 2e6"; \
 	  echo "# source $$(git describe --always --dirty 2>/dev/null || echo unknown), $$(date -u +%Y-%m-%d)"; \
 	  cat build/if2mhz/figures.txt; } > build/if2mhz/record.txt
@@ -145,7 +149,7 @@ lo-drive: extracted
 	done; wait
 	{ echo "# make lo-drive: benches/lo_drive.sp at tt with ngspice -b -D lodbm=LEVEL, then"; \
 	  echo "# tclsh tcl/measure.tcl zeroif build/lo_drive/dbmLEVEL -settle 16e-9"; \
-	  echo "# transistors, extracted lo_balun, switch_pair and rf_gm, schematic lo_limiter, bias_tree and if_buffer"; \
+	  echo "# $(CORES)"; \
 	  echo "# source $$(git describe --always --dirty 2>/dev/null || echo unknown), $$(date -u +%Y-%m-%d)"; } > build/lo_drive/record.txt
 	status=0; for level in $(LO_LEVELS); do \
 		if [ "$$(cat build/lo_drive/dbm$$level/exit.txt)" = 0 ] \
@@ -167,7 +171,7 @@ block-rf_gm: netlist layout
 crossings: netlist layout
 	@mkdir -p build/crossings runs
 	{ echo "# make crossings: signoff sim benches/crossings.toml BENCH --samples 0, for each bench"; \
-	  echo "# extracted lo_balun, switch_pair and rf_gm, schematic lo_limiter, bias_tree and if_buffer"; \
+	  echo "# $(VIEWS)"; \
 	  echo "# source $$(git describe --always --dirty 2>/dev/null || echo unknown), $$(date -u +%Y-%m-%d)"; } > build/crossings/record.txt
 	for bench in idle zeroif compress lo_balun switch_pair gm; do \
 		signoff sim benches/crossings.toml $$bench --samples 0 > build/crossings/$$bench.txt 2>&1; \
@@ -183,7 +187,6 @@ crossings: netlist layout
 
 RANGES = hg hl
 GAIN_SWEEP = -t0 32.7869e-9 -dwell 4.91803e-9 -steps 21 -hold 3.3e-9
-CORES = transistors, extracted lo_balun, switch_pair and rf_gm, schematic lo_limiter, bias_tree and if_buffer
 
 # $(call run_ranges,FOLDER,DECK)
 define run_ranges
