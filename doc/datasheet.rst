@@ -106,8 +106,8 @@ Noise figure, SSB, high gain, estimate         14.37   15.48   17.12   dB     at
 
 The balun figures are read at the balun's outputs, lop and lon, where the
 limiter loads them. Supply power at the other corners is 7.50 to 11.34 mW in
-the high-linearity range, the highest at ff_cold; the limiter takes 2.4 mW of
-it at tt. The offset's sample standard deviation over the 30 seeds is 4.4 to
+the high-linearity range, the highest at ff_cold. The limiter takes 2.4 mW
+at tt: the signoff run on commit 0fef087, before it, gave 7.05 mW there. The offset's sample standard deviation over the 30 seeds is 4.4 to
 5.6 mV per range, with the worst sample 10.04 mV at ss_hot, 12.84 mV at
 ss_cold and 10.13 mV at ff_cold (a scratch reading of the run's idle
 figures). Without mismatch the offset is at most 3.1 mV at the four corners

@@ -43,7 +43,7 @@ The model row comes from the same run (fit on the extracted cores, model minus t
 
 The 2 MHz IF run (`make if2mhz`, RF 2.44 GHz against LO 2.438 GHz at tt, extracted cores) is recorded in runs/if2mhz.txt with the command that made it. On commit 1249725 it gives 58.6 mV of differential IF for 9.06 mV at the RF pin, 16.2 dB, the same as at zero IF.
 
-`make crossings` runs the whole mixer's idle, zeroif and compress benches and each core's block bench once at five crossings of the ranges (runs/crossings.txt, commit 1249725). Every row of benches/crossings.toml holds at all five. The offset without mismatch is at most 4.7 mV (ss, -20 C, 1.08 V with bcs passives), and at ff, 85 C and 1.08 V, where it reached 17.2 mV before lo_limiter, it is 0.9 mV. The 30 mismatch seeds there (`signoff sim benches/crossings.toml idle --corner ff_hot_low --samples 30`, extracted) give 10.5 mV at worst, against 35.3 mV before, with a standard deviation of 4.5 to 4.7 mV. The balun's amplitude imbalance, a stretch row at the specification's corners, reaches 0.52 dB at ff, 85 C and 1.08 V, and is listed in signoff/pending. doc/design_notes.rst records the limiter and the attempts before it.
+`make crossings` runs the whole mixer's idle, zeroif and compress benches and each core's block bench once at five crossings of the ranges (runs/crossings.txt, commit 1249725, extracted cores with lo_limiter on its schematic). Every row of benches/crossings.toml holds at all five. The offset without mismatch is at most 4.7 mV (ss, -20 C, 1.08 V with bcs passives), and at ff, 85 C and 1.08 V, where it reached 17.2 mV before lo_limiter, it is 0.9 mV. The 30 mismatch seeds there (`signoff sim benches/crossings.toml idle --corner ff_hot_low --samples 30`, extracted) give 10.5 mV at worst, against 35.3 mV before, with a standard deviation of 4.5 to 4.7 mV. The balun's amplitude imbalance, a stretch row at the specification's corners, reaches 0.52 dB at ff, 85 C and 1.08 V, and is listed in signoff/pending. doc/design_notes.rst records the limiter and the attempts before it.
 
 Open items, including every unmet row and every part not built yet, are listed in signoff/pending.
 
