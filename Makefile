@@ -103,7 +103,7 @@ build/example/thuvex_tb.spice: benches/example/thuvex_tb.sch xschem/thuvex.sym x
 	@rm -f $@
 	HOME=$(CURDIR)/build/example/home xschem -n -s -q -x --rcfile xschem/xschemrc \
 		-o build/example -N thuvex_tb.spice $< > build/example/xschem.log 2>&1
-	@grep -q '^xdut rf lo ifp ifn hilin iref vdd vss thuvex$$' $@ \
+	@grep -q '^xdut rf lo ifp ifn hilin enable iref vdd vss thuvex$$' $@ \
 		&& grep -q '^\.include .*/netlist/thuvex\.spice$$' $@ \
 		|| { echo "no thuvex instance or include in $@ (build/example/xschem.log)"; rm -f $@; exit 1; }
 

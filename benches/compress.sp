@@ -12,6 +12,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 iref iref vss 50u
 vhilin hilin vss {vdd}
+venable enable vss {vdd}
 
 vlo los vss sin(0 0.632 {freq} 0 0 0)
 rlo los lo 50
@@ -22,7 +23,7 @@ brf rfs vss v = rfon * firstamp
 + * sin(2 * pi * freq * time + rfphase * pi / 180)
 rrf rfs rf 50
 
-xdut rf lo ifp ifn hilin iref vdd vss thuvex
+xdut rf lo ifp ifn hilin enable iref vdd vss thuvex
 
 cifp ifp vss 1p
 rifp ifp vss 10k

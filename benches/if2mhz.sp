@@ -18,6 +18,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 iref iref vss 50u
 vhilin hilin vss 0
+venable enable vss {vdd}
 
 * 0 dBm LO, -30 dBm RF, both from 50 ohm
 vlo los vss sin(0 0.632 2.438g 0 0 0)
@@ -25,7 +26,7 @@ rlo los lo 50
 vrf rfs vss sin(0 0.02 2.44g 0 0 0)
 rrf rfs rf 50
 
-xdut rf lo ifp ifn hilin iref vdd vss thuvex
+xdut rf lo ifp ifn hilin enable iref vdd vss thuvex
 
 cifp ifp vss 1p
 rifp ifp vss 10k

@@ -22,6 +22,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 iref iref vss 50u
 vhilin hilin vss {range*vdd}
+venable enable vss {vdd}
 
 vlo los vss sin(0 0.632 2.44g 0 0 0)
 rlo los lo 50
@@ -31,7 +32,7 @@ vrf1 rfs rfmid sin(0 {tone} 2.47g 0 0 0)
 vrf2 rfmid vss sin(0 {tone} 2.48g 0 0 0)
 rrf rfs rf 50
 
-xdut rf lo ifp ifn hilin iref vdd vss thuvex
+xdut rf lo ifp ifn hilin enable iref vdd vss thuvex
 
 cifp ifp vss 1p
 rifp ifp vss 10k

@@ -8,13 +8,14 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 iref iref vss 50u
 vhilin hilin vss 0
+venable enable vss {vdd}
 
 vlo los vss sin(0 {0.632*lo} {freq} 0 0 0)
 rlo los lo 50
 vrf rfs vss dc 0 ac 1 sin(0 {rfamp} {freq} 0 0 {rfphase})
 rrf rfs rf 50
 
-xdut rf lo ifp ifn hilin iref vdd vss thuvex
+xdut rf lo ifp ifn hilin enable iref vdd vss thuvex
 
 cifp ifp vss 1p
 rifp ifp vss 10k noisy=0

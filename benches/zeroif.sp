@@ -8,13 +8,14 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 iref iref vss 50u
 vhilin hilin vss {range*vdd}
+venable enable vss {vdd}
 
 vlo los vss sin(0 0.632 {freq} 0 0 0)
 rlo los lo 50
 vrf rfs vss sin(0 {rfamp} {freq} 0 0 {rfphase})
 rrf rfs rf 50
 
-xdut rf lo ifp ifn hilin iref vdd vss thuvex
+xdut rf lo ifp ifn hilin enable iref vdd vss thuvex
 
 * next stage
 cifp ifp vss 1p

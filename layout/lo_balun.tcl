@@ -304,6 +304,10 @@ foreach x {-44.7 -14.9 14.9 44.7} {
 
 pin vss metal1 $left 0 $right 0.3
 
+# power-down input, not wired yet
+rect metal2 [expr {$left - 1.0}] 70.0 [expr {$left - 0.6}] 70.8
+pin enable metal2 [expr {$left - 1.0}] 70.0 [expr {$left - 0.6}] 70.8
+
 select top cell
 writeall force
 gds write lo_balun.gds

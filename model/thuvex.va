@@ -4,9 +4,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module thuvex(rf, lo, ifp, ifn, hilin, iref, vdd, vss);
-    inout rf, lo, ifp, ifn, hilin, iref, vdd, vss;
-    electrical rf, lo, ifp, ifn, hilin, iref, vdd, vss;
+module thuvex(rf, lo, ifp, ifn, hilin, enable, iref, vdd, vss);
+    inout rf, lo, ifp, ifn, hilin, enable, iref, vdd, vss;
+    electrical rf, lo, ifp, ifn, hilin, enable, iref, vdd, vss;
     electrical drain;
 
     // rf input, shunt resistance and capacitance at the pin

@@ -287,8 +287,8 @@ proc model::fit {header netlist dir} {
 
 proc model::write_model {path params} {
     set channel [open $path w]
-    puts $channel ".subckt thuvex rf lo ifp ifn hilin iref vdd vss"
-    puts $channel "nmixer rf lo ifp ifn hilin iref vdd vss thuvex_fit"
+    puts $channel ".subckt thuvex rf lo ifp ifn hilin enable iref vdd vss"
+    puts $channel "nmixer rf lo ifp ifn hilin enable iref vdd vss thuvex_fit"
     puts -nonewline $channel ".model thuvex_fit thuvex"
     dict for {name value} $params {
         puts -nonewline $channel "\n+ $name=[format %.6g $value]"

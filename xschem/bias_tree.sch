@@ -158,3 +158,5 @@ C {lab_pin.sym} 1320 -100 0 1 {name=l19 lab=higain}
 C {lab_pin.sym} 700 0 0 1 {name=l20 lab=b_drain}
 C {lab_pin.sym} 1000 0 0 1 {name=l21 lab=a_drain}
 C {lab_pin.sym} 1080 150 0 1 {name=l22 lab=replica_source}
+C {ipin.sym} 1120 -50 0 0 {name=p10 lab=enable}
+N 1120 -50 1160 -50 {lab=enable}

@@ -8,9 +8,9 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 180 {}
+B 4 -80 -20 80 200 {}
 T {@symname} -70 -40 0 0 0.3 0.3 {}
-T {@name} -70 185 0 0 0.25 0.25 {}
+T {@name} -70 205 0 0 0.25 0.25 {}
 L 7 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=iref dir=inout}
 T {iref} -75 -6 0 0 0.2 0.2 {}
@@ -30,11 +30,14 @@ L 7 -100 100 -80 100 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=hilin dir=in}
 T {hilin} -75 94 0 0 0.2 0.2 {}
 L 7 -100 120 -80 120 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=vsw dir=in}
-T {vsw} -75 114 0 0 0.2 0.2 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=enable dir=in}
+T {enable} -75 114 0 0 0.2 0.2 {}
 L 7 -100 140 -80 140 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=vdd dir=inout}
-T {vdd} -75 134 0 0 0.2 0.2 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=vsw dir=in}
+T {vsw} -75 134 0 0 0.2 0.2 {}
 L 7 -100 160 -80 160 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=vss dir=inout}
-T {vss} -75 154 0 0 0.2 0.2 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=vdd dir=inout}
+T {vdd} -75 154 0 0 0.2 0.2 {}
+L 7 -100 180 -80 180 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=vss dir=inout}
+T {vss} -75 174 0 0 0.2 0.2 {}

@@ -54,3 +54,5 @@ T {matched to m_folp} 440 -150 0 0 0.2 0.2 {}
 T {four vbn unit fingers, 0.2 mA} -420 130 0 0 0.2 0.2 {}
 T {matched to m_sinkp} 440 130 0 0 0.2 0.2 {}
 T {wire load to the pad side} 140 40 0 0 0.2 0.2 {}
+C {ipin.sym} -200 190 0 0 {name=p8 lab=enable}
+N -200 190 -140 190 {lab=enable}

@@ -8,9 +8,9 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 140 {}
+B 4 -80 -20 80 160 {}
 T {@symname} -70 -40 0 0 0.3 0.3 {}
-T {@name} -70 145 0 0 0.25 0.25 {}
+T {@name} -70 165 0 0 0.25 0.25 {}
 L 7 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=ifxp dir=in}
 T {ifxp} -75 -6 0 0 0.2 0.2 {}
@@ -27,8 +27,11 @@ L 7 -100 80 -80 80 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=vbn dir=in}
 T {vbn} -75 74 0 0 0.2 0.2 {}
 L 7 -100 100 -80 100 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=vdd dir=inout}
-T {vdd} -75 94 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=enable dir=in}
+T {enable} -75 94 0 0 0.2 0.2 {}
 L 7 -100 120 -80 120 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=vss dir=inout}
-T {vss} -75 114 0 0 0.2 0.2 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=vdd dir=inout}
+T {vdd} -75 114 0 0 0.2 0.2 {}
+L 7 -100 140 -80 140 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=vss dir=inout}
+T {vss} -75 134 0 0 0.2 0.2 {}

@@ -173,3 +173,5 @@ hold vsw under two thresholds
 at ff and 1.32 V, so the switch
 gates stay within the supply;
 idle at ss} 2200 0 0 0 0.2 0.2 {}
+C {ipin.sym} -200 380 0 0 {name=p9 lab=enable}
+N -200 380 -140 380 {lab=enable}

@@ -7,9 +7,9 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 160 {}
+B 4 -80 -20 80 180 {}
 T {@symname} -70 -40 0 0 0.3 0.3 {}
-T {@name} -70 165 0 0 0.25 0.25 {}
+T {@name} -70 185 0 0 0.25 0.25 {}
 L 7 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=lo dir=in}
 T {lo} -75 -6 0 0 0.2 0.2 {}
@@ -29,8 +29,11 @@ L 7 -100 100 -80 100 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=vsw dir=out}
 T {vsw} -75 94 0 0 0.2 0.2 {}
 L 7 -100 120 -80 120 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=vdd dir=inout}
-T {vdd} -75 114 0 0 0.2 0.2 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=enable dir=in}
+T {enable} -75 114 0 0 0.2 0.2 {}
 L 7 -100 140 -80 140 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=vss dir=inout}
-T {vss} -75 134 0 0 0.2 0.2 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=vdd dir=inout}
+T {vdd} -75 134 0 0 0.2 0.2 {}
+L 7 -100 160 -80 160 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=vss dir=inout}
+T {vss} -75 154 0 0 0.2 0.2 {}

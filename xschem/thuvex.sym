@@ -27,6 +27,9 @@ T {ifn} 75 14 0 1 0.2 0.2 {}
 L 7 -100 20 -80 20 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=hilin dir=in}
 T {hilin} -75 14 0 0 0.2 0.2 {}
+L 7 -100 60 -80 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=enable dir=in}
+T {enable} -75 54 0 0 0.2 0.2 {}
 L 7 -100 40 -80 40 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=iref dir=in}
 T {iref} -75 34 0 0 0.2 0.2 {}

@@ -12,6 +12,7 @@ Thuvex lo_balun block testbench, 0 dBm LO into the limiter and switching pair
 
 * supplies and bias mirror from the 50 uA reference
 vdd vdd 0 {vdd}
+venable enable 0 {vdd}
 iref vdd vbn 50u
 xvbn vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 xvbp_sink vbp vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
@@ -21,7 +22,7 @@ xvbp vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1
 vlo los 0 dc 0 sin(0 0.632 {freq})
 rsource los lo 50
 
-xbalun lo lop lon vbn vbp vsw vdd 0 lo_balun
+xbalun lo lop lon vbn vbp vsw enable vdd 0 lo_balun
 
 * limiter on its own supply, so that supply_ma stays the balun's
 vdd_limit vdd_limit 0 {vdd}

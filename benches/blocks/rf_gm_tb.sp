@@ -8,8 +8,9 @@ Thuvex rf_gm transconductance step between the ranges, LO on
 vdd vdd 0 {vdd}
 iref iref 0 50u
 vhilin hilin 0 {range*vdd}
+venable enable 0 {vdd}
 
-xtree iref vbn vbp vg_a vg_b hilin vsw vdd 0 bias_tree
+xtree iref vbn vbp vg_a vg_b hilin enable vsw vdd 0 bias_tree
 xgm rf tail hilin vg_b vg_a vbp vdd 0 rf_gm
 
 * rf from 50 ohm, -30 dBm available is 20 mV open circuit

@@ -1,6 +1,7 @@
 * switch_pair IF pole, one switch held on, tail from a transconductor finger, IF buffer load
 
 vdd vdd 0 {vdd}
+venable enable vss {vdd}
 vss vss 0 0
 
 * tail: one 10 um transconductor finger mirrored 4:1 from the 50 uA reference, RF coupled from 50 ohm
@@ -31,7 +32,7 @@ xdut tail lop lon ifxp ifxn vdd vss switch_pair
 * IF buffer with its sink bias and the next stage
 ibuffer vdd vbn 50u
 xmirror vbn vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1
-xbuffer ifxp ifxn ifp ifn vbn vdd vss if_buffer
+xbuffer ifxp ifxn ifp ifn vbn enable vdd vss if_buffer
 cifp ifp vss 1p
 rifp ifp vss 10k
 cifn ifn vss 1p

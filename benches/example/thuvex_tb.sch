@@ -15,10 +15,13 @@ N 240 20 240 130 {lab=hilin}
 N 240 20 460 20 {lab=hilin}
 N 360 40 360 130 {lab=iref}
 N 360 40 460 40 {lab=iref}
+N 420 60 420 130 {lab=enable}
+N 420 60 460 60 {lab=enable}
 N 0 190 120 190 {lab=vss}
 N 120 190 240 190 {lab=vss}
 N 240 190 360 190 {lab=vss}
-N 360 190 560 190 {lab=vss}
+N 360 190 420 190 {lab=vss}
+N 420 190 560 190 {lab=vss}
 N 560 100 560 190 {lab=vss}
 N 560 190 760 190 {lab=vss}
 N 760 190 840 190 {lab=vss}
@@ -40,6 +43,7 @@ C {vsource.sym} 120 160 0 0 {name=vlo value="sin(0 0.632 2.44g 0 0 0)"}
 C {res.sym} 120 70 0 0 {name=rlo value=50 m=1}
 C {vsource.sym} 240 160 0 0 {name=vhilin value=0}
 C {isource.sym} 360 160 0 0 {name=iref value=50u}
+C {vsource.sym} 420 160 0 0 {name=venable value=\{vdd\}}
 C {capa.sym} 760 40 0 0 {name=cifp value=1p m=1}
 C {res.sym} 840 40 0 0 {name=rifp value=10k m=1}
 C {capa.sym} 760 160 0 0 {name=cifn value=1p m=1}
@@ -57,6 +61,7 @@ C {lab_pin.sym} 120 -20 0 0 {name=l8 lab=lo}
 C {lab_pin.sym} 120 100 0 0 {name=l9 lab=los}
 C {lab_pin.sym} 240 20 0 0 {name=l10 lab=hilin}
 C {lab_pin.sym} 360 40 0 0 {name=l11 lab=iref}
+C {lab_pin.sym} 420 60 0 0 {name=l17 lab=enable}
 C {lab_pin.sym} 0 190 0 0 {name=l12 lab=vss}
 C {lab_pin.sym} 840 -20 2 0 {name=l13 lab=ifp}
 C {lab_pin.sym} 840 100 2 0 {name=l14 lab=ifn}

@@ -10,14 +10,15 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 iref iref vss 50u
 vhilin hilin vss 0
-xtree iref vbn vbp vg_a vg_b hilin vsw vdd vss bias_tree
+venable enable vss {vdd}
+xtree iref vbn vbp vg_a vg_b hilin enable vsw vdd vss bias_tree
 rlo lo vss 50
-xbalun lo lop lon vbn vbp vsw vdd vss lo_balun
+xbalun lo lop lon vbn vbp vsw enable vdd vss lo_balun
 xlimit lop lon gatep gaten vsw vbp vdd vss lo_limiter
 
 vinp ifxp vss {vcm + vdiff / 2}
 vinn ifxn vss {vcm - vdiff / 2}
-xbuf ifxp ifxn ifp ifn vbn vdd vss if_buffer
+xbuf ifxp ifxn ifp ifn vbn enable vdd vss if_buffer
 cifp ifp vss 1p
 rifp ifp vss {rnext}
 cifn ifn vss 1p

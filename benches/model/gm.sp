@@ -6,7 +6,8 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 iref iref vss 50u
 vhilin hilin vss {range*vdd}
-xtree iref vbn vbp vg_a vg_b hilin vsw vdd vss bias_tree
+venable enable vss {vdd}
+xtree iref vbn vbp vg_a vg_b hilin enable vsw vdd vss bias_tree
 
 * rf from 50 ohm
 vrf rfs vss sin(0 {rfamp} {freq} 0 0 0)
@@ -17,10 +18,10 @@ xgm rf drain hilin vg_b vg_a vbp vdd vss rf_gm
 vtail drain tail 0
 vlo los vss sin(0 0.632 {freq} 0 0 0)
 rlo los lo 50
-xbalun lo lop lon vbn vbp vsw vdd vss lo_balun
+xbalun lo lop lon vbn vbp vsw enable vdd vss lo_balun
 xlimit lop lon gatep gaten vsw vbp vdd vss lo_limiter
 xsw tail gatep gaten ifxp ifxn vdd vss switch_pair
-xbuf ifxp ifxn ifp ifn vbn vdd vss if_buffer
+xbuf ifxp ifxn ifp ifn vbn enable vdd vss if_buffer
 cifp ifp vss 1p
 rifp ifp vss 10k
 cifn ifn vss 1p

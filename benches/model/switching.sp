@@ -10,12 +10,13 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 iref iref vss 50u
 vhilin hilin vss {range*vdd}
-xtree iref vbn vbp vg_a vg_b hilin vsw vdd vss bias_tree
+venable enable vss {vdd}
+xtree iref vbn vbp vg_a vg_b hilin enable vsw vdd vss bias_tree
 
 * 0 dBm LO from 50 ohm
 vlo los vss sin(0 0.632 {freq} 0 0 0)
 rlo los lo 50
-xbalun lo lop lon vbn vbp vsw vdd vss lo_balun
+xbalun lo lop lon vbn vbp vsw enable vdd vss lo_balun
 xlimit lop lon gatep gaten vsw vbp vdd vss lo_limiter
 
 itail tail vss dc 0 sin({itail} {irf} {freq} 0 0 {rfphase})
@@ -24,7 +25,7 @@ xsw tail gatep gaten ifxp ifxn vdd vss switch_pair
 * load impedance probe, 1 A into ifxp and out of ifxn in the ac run
 iprobe ifxn ifxp dc 0 ac 1
 
-xbuf ifxp ifxn ifp ifn vbn vdd vss if_buffer
+xbuf ifxp ifxn ifp ifn vbn enable vdd vss if_buffer
 cifp ifp vss 1p
 rifp ifp vss 10k
 cifn ifn vss 1p
