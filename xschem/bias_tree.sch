@@ -5,8 +5,8 @@ K {}
 V {}
 S {}
 E {}
-N -200 -400 1400 -400 {lab=vdd}
-N -200 400 1400 400 {lab=vss}
+N -600 -400 1400 -400 {lab=vdd}
+N -600 400 1400 400 {lab=vss}
 N -200 -350 880 -350 {lab=vbp}
 N -20 -300 -20 -350 {lab=vbp}
 N 280 -300 280 -350 {lab=vbp}
@@ -23,8 +23,11 @@ N -60 -220 -60 -350 {lab=vbp}
 N -140 -320 -140 -400 {lab=vdd}
 N -140 -260 -140 -220 {lab=vbp}
 N -140 -220 -60 -220 {lab=vbp}
-N 20 -160 -200 -160 {lab=iref}
-N -100 -130 -100 -160 {lab=iref}
+N 20 -160 20 -130 {lab=iref_inner}
+N 20 -70 20 270 {lab=iref}
+N -600 -40 20 -40 {lab=iref}
+N -100 -10 -100 -40 {lab=iref}
+N 20 330 20 400 {lab=vss}
 N 320 -270 320 -30 {lab=vbn}
 N 280 0 240 0 {lab=vbn}
 N 240 0 240 -60 {lab=vbn}
@@ -71,9 +74,9 @@ N 1320 -100 1320 300 {lab=higain}
 N 1320 300 960 300 {lab=higain}
 N 960 300 960 200 {lab=higain}
 N 960 200 980 200 {lab=higain}
-C {iopin.sym} -200 -400 2 0 {name=p8 lab=vdd}
-C {iopin.sym} -200 400 2 0 {name=p9 lab=vss}
-C {iopin.sym} -200 -160 2 0 {name=p1 lab=iref}
+C {iopin.sym} -600 -400 2 0 {name=p8 lab=vdd}
+C {iopin.sym} -600 400 2 0 {name=p9 lab=vss}
+C {iopin.sym} -600 -40 2 0 {name=p1 lab=iref}
 C {opin.sym} -200 -350 2 0 {name=p3 lab=vbp}
 C {opin.sym} 400 -150 0 0 {name=p2 lab=vbn}
 C {ipin.sym} 500 -180 0 0 {name=p7 lab=vsw}
@@ -85,8 +88,8 @@ C {lab_pin.sym} 60 -300 0 1 {name=l1 lab=vdd}
 N 20 -300 60 -300 {lab=vdd}
 C {sg13g2_pr/rppd.sym} 20 -190 0 0 {name=r_iref w=2u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} -140 -290 2 0 {name=c_vbp model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -100 -100 0 0 {name=c_wire_iref model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -100 -70 0 1 {name=l2 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -100 20 0 0 {name=c_wire_iref model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} -100 50 0 1 {name=l2 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=m_vbn_source l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 320 -300 360 -300 {lab=vdd}
 C {lab_pin.sym} 360 -300 0 1 {name=l3 lab=vdd}
@@ -135,7 +138,7 @@ C {lab_pin.sym} 1310 0 0 1 {name=l18 lab=vss}
 T {unit pmos diode, 50 uA from iref} 40 -300 0 0 0.2 0.2 {}
 T {about 290 ohm, keeps the pin
 off the vbp net} 40 -210 0 0 0.2 0.2 {}
-T {0.34 pF decoupling} -300 -300 0 0 0.2 0.2 {}
+T {0.34 pF decoupling} -200 -200 0 0 0.2 0.2 {}
 T {four units, 200 uA, so the
 vbn diode matches four times better} 340 -260 0 0 0.2 0.2 {}
 T {four nmos unit fingers,
@@ -158,5 +161,67 @@ C {lab_pin.sym} 1320 -100 0 1 {name=l19 lab=higain}
 C {lab_pin.sym} 700 0 0 1 {name=l20 lab=b_drain}
 C {lab_pin.sym} 1000 0 0 1 {name=l21 lab=a_drain}
 C {lab_pin.sym} 1080 150 0 1 {name=l22 lab=replica_source}
-C {ipin.sym} 1120 -50 0 0 {name=p10 lab=enable}
-N 1120 -50 1160 -50 {lab=enable}
+C {ipin.sym} -600 200 0 0 {name=p10 lab=enable}
+N -600 200 -520 200 {lab=enable}
+N -520 -300 -520 300 {lab=enable}
+N -520 -300 -300 -300 {lab=enable}
+N -520 -100 -20 -100 {lab=enable}
+N -520 100 -480 100 {lab=enable}
+N -520 300 -480 300 {lab=enable}
+C {sg13g2_pr/sg13_lv_pmos.sym} -460 100 0 0 {name=m_enable_invert_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -440 70 -440 -400 {lab=vdd}
+N -440 100 -400 100 {lab=vdd}
+C {lab_pin.sym} -400 100 0 1 {name=l23 lab=vdd}
+N -440 130 -440 270 {lab=disable}
+C {sg13g2_pr/sg13_lv_nmos.sym} -460 300 0 0 {name=m_enable_invert_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -440 330 -440 400 {lab=vss}
+N -440 300 -400 300 {lab=vss}
+C {lab_pin.sym} -400 300 0 1 {name=l24 lab=vss}
+N -440 230 -380 230 {lab=disable}
+N -380 230 -380 360 {lab=disable}
+N -380 360 800 360 {lab=disable}
+C {lab_pin.sym} -380 360 0 0 {name=l25 lab=disable}
+C {sg13g2_pr/sg13_lv_pmos.sym} -280 -300 0 0 {name=m_vbp_off l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -260 -330 -260 -400 {lab=vdd}
+N -260 -300 -220 -300 {lab=vdd}
+C {lab_pin.sym} -220 -300 0 1 {name=l26 lab=vdd}
+N -260 -270 -260 -220 {lab=vbp}
+N -260 -220 -140 -220 {lab=vbp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=m_iref_switch l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 20 -100 60 -100 {lab=vss}
+C {lab_pin.sym} 60 -100 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 20 -145 0 1 {name=l28 lab=iref_inner}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=m_iref_hold l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 20 300 60 300 {lab=vss}
+C {lab_pin.sym} 60 300 0 1 {name=l29 lab=vss}
+N -20 300 -20 360 {lab=disable}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 300 0 0 {name=m_vbn_off l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 400 -150 400 270 {lab=vbn}
+N 400 330 400 400 {lab=vss}
+N 400 300 440 300 {lab=vss}
+C {lab_pin.sym} 440 300 0 1 {name=l30 lab=vss}
+N 360 300 360 360 {lab=disable}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 300 0 0 {name=m_vg_b_off l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 540 100 540 270 {lab=vg_b}
+N 540 330 540 400 {lab=vss}
+N 540 300 580 300 {lab=vss}
+C {lab_pin.sym} 580 300 0 1 {name=l31 lab=vss}
+N 500 300 500 360 {lab=disable}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 300 0 0 {name=m_vg_a_off l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 840 100 840 270 {lab=vg_a}
+N 840 330 840 400 {lab=vss}
+N 840 300 880 300 {lab=vss}
+C {lab_pin.sym} 880 300 0 1 {name=l32 lab=vss}
+N 800 300 800 360 {lab=disable}
+T {local inverse of enable,
+sized as the range inverter} -420 150 0 0 0.2 0.2 {}
+T {vbp to vdd when off, so no
+pmos mirror conducts} -420 -180 0 0 0.2 0.2 {}
+T {190 ohm, 9 mV off the pin;
+l=0.13u leaks least off} 100 -90 0 0 0.2 0.2 {}
+T {holds the pin side at vss
+when off, so a running sink
+carries nothing} -250 230 0 0 0.2 0.2 {}
+T {1 um pull-downs on vbn,
+vg_b and vg_a: clear the
+node in ns, leak < 1 nA} 640 170 0 0 0.2 0.2 {}
