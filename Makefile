@@ -16,7 +16,7 @@ LAYOUTS = lo_balun switch_pair rf_gm
 VIEWS = extracted lo_balun, switch_pair and rf_gm, schematic lo_limiter, bias_tree and if_buffer
 CORES = transistors, $(VIEWS)
 
-.PHONY: netlist layout model extracted lo-drive iip3-model sim check-measure test if2mhz crossings redraw clean
+.PHONY: netlist layout model extracted lo-drive iip3-model sim check-measure test if2mhz wake crossings redraw clean
 
 netlist: $(NETLISTS)
 
@@ -90,6 +90,22 @@ if2mhz: extracted build/if2mhz/.spiceinit
 	@mkdir -p runs
 	cp build/if2mhz/record.txt runs/if2mhz.txt
 	cat runs/if2mhz.txt
+
+# the IF during an LO-on wake-up at typical, averaged over whole LO periods
+wake: extracted build/wake/.spiceinit
+	rm -f build/wake/wake_table.txt
+	cd build/wake && ngspice -b $(CURDIR)/benches/wake_lo.sp > ngspice.log 2>&1
+	@if grep -qi error build/wake/ngspice.log || [ ! -s build/wake/wake_table.txt ]; then \
+		echo "wake run failed: $$(grep -i -m1 error build/wake/ngspice.log || echo 'no table') (build/wake/ngspice.log)"; exit 1; \
+	fi
+	{ echo "# make wake: benches/wake_lo.sp at tt, $(VIEWS),"; \
+	  echo "# LO at 0 dBm from 0 ns, enable and iref raised together at 100 ns, high-gain range"; \
+	  echo "# source $$(git describe --always --dirty 2>/dev/null || echo unknown), $$(date -u +%Y-%m-%d)"; \
+	  echo "# wake SOURCE CORNER RANGE time_ns offset_mv common_v, each the mean of 10 LO periods"; \
+	  cat build/wake/wake_table.txt; } > build/wake/record.txt
+	@mkdir -p runs
+	cp build/wake/record.txt runs/wake.txt
+	tail -3 runs/wake.txt
 
 # the drawn testbench around the thuvex symbol, schematic cores at tt
 .PHONY: example example-netlist
