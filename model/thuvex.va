@@ -1,5 +1,5 @@
 // behavioural model of the thuvex down-conversion mixer
-// tcl/model.tcl fits every parameter but idd, riref and vsel, which keep their defaults
+// tcl/model.tcl fits every parameter but idd, riref, vsel, istandby and rpin, which keep their defaults
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -45,7 +45,11 @@ module thuvex(rf, lo, ifp, ifn, hilin, enable, iref, vdd, vss);
     // range pin threshold and width
     parameter real vsel = 0.05 from (0:inf);
 
-    real sel, v, i_hg, i_hl, igm, s, av, vocm;
+    // power-down: supply current and the iref pin's hold-down
+    parameter real istandby = 10e-9 from [0:inf);
+    parameter real rpin = 1e3 from (0:inf);
+
+    real sel, en, v, i_hg, i_hl, igm, s, av, vocm;
 
     analog function real cubic;
         input x, g1, g3;
@@ -63,6 +67,7 @@ module thuvex(rf, lo, ifp, ifn, hilin, enable, iref, vdd, vss);
 
     analog begin
         sel = 0.5 * (1 + tanh((V(hilin, vss) - 0.5 * V(vdd, vss)) / vsel));
+        en = 0.5 * (1 + tanh((V(enable, vss) - 0.5 * V(vdd, vss)) / vsel));
 
         // input terminations
         I(rf, vss) <+ V(rf, vss) / rin + ddt(cin * V(rf, vss));
@@ -72,19 +77,20 @@ module thuvex(rf, lo, ifp, ifn, hilin, enable, iref, vdd, vss);
         v = V(rf, vss);
         i_hg = itail_hg + cubic(v, g1_hg, g3_hg);
         i_hl = itail_hl + cubic(v, g1_hl, g3_hl);
-        igm = (1 - sel) * i_hg + sel * i_hl;
+        igm = en * ((1 - sel) * i_hg + sel * i_hl);
 
         // switching pair into the loads
-        s = (1 - sel) * tanh(V(lo, vss) / vlo_hg) + sel * tanh(V(lo, vss) / vlo_hl);
+        s = en * ((1 - sel) * tanh(V(lo, vss) / vlo_hg) + sel * tanh(V(lo, vss) / vlo_hl));
         I(drain, vss) <+ V(drain, vss) / rload + ddt(cload * V(drain, vss)) - igm * s;
 
-        // followers
+        // followers, open in power-down so that the outputs follow their load
         av = (1 - sel) * av_hg + sel * av_hl;
         vocm = (1 - sel) * vocm_hg + sel * vocm_hl;
-        I(ifp, vss) <+ (V(ifp, vss) - vocm - 0.5 * av * V(drain, vss)) / rout;
-        I(ifn, vss) <+ (V(ifn, vss) - vocm + 0.5 * av * V(drain, vss)) / rout;
+        I(ifp, vss) <+ en * (V(ifp, vss) - vocm - 0.5 * av * V(drain, vss)) / rout;
+        I(ifn, vss) <+ en * (V(ifn, vss) - vocm + 0.5 * av * V(drain, vss)) / rout;
 
-        I(vdd, vss) <+ idd;
-        I(vdd, iref) <+ V(vdd, iref) / riref;
+        I(vdd, vss) <+ en * idd + (1 - en) * istandby;
+        I(vdd, iref) <+ en * V(vdd, iref) / riref;
+        I(iref, vss) <+ (1 - en) * V(iref, vss) / rpin;
     end
 endmodule
