@@ -4,23 +4,50 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -200 -60 0 0 {name=p1 lab=lo}
+C {ipin.sym} -400 -60 0 0 {name=p1 lab=lo}
 C {opin.sym} 1780 -240 0 0 {name=p2 lab=lop}
 C {opin.sym} 1780 0 0 0 {name=p3 lab=lon}
-C {ipin.sym} -200 300 0 0 {name=p4 lab=vbn}
+C {ipin.sym} -400 330 0 0 {name=p4 lab=vbn}
 C {ipin.sym} 680 -300 0 0 {name=p5 lab=vbp}
 C {opin.sym} 2300 -120 0 0 {name=p6 lab=vsw}
-C {iopin.sym} -200 -460 0 1 {name=p7 lab=vdd}
-C {iopin.sym} -200 460 0 1 {name=p8 lab=vss}
-N -200 -460 1900 -460 {lab=vdd}
-N -200 460 1900 460 {lab=vss}
-N -200 -60 0 -60 {lab=lo}
+C {iopin.sym} -400 -460 0 1 {name=p7 lab=vdd}
+C {iopin.sym} -400 460 0 1 {name=p8 lab=vss}
+N -400 -460 2060 -460 {lab=vdd}
+N -400 460 1900 460 {lab=vss}
+N -400 -60 -300 -60 {lab=lo}
+N -300 -60 0 -60 {lab=lo}
 N 0 -60 0 -30 {lab=lo}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=c_in w=30u l=30u m=2 model=cap_cmim spiceprefix=X}
-T {2.7 pF as two 30 um units,
-24 ohm at 2.44 GHz, small
-enough that the input
-settles within 2 ns} -190 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=c_in w=30u l=30u m=4 model=cap_cmim spiceprefix=X}
+T {5.4 pF as four 30 um units,
+12 ohm at 2.44 GHz, for the
+10 dB LO return loss} 20 -50 0 0 0.2 0.2 {}
+N -300 -60 -300 -10 {lab=lo}
+C {sg13g2_pr/sg13_lv_nmos.sym} -280 20 0 1 {name=m_pin_clamp w=60u l=0.13u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -300 20 0 0 {name=l17 lab=vss}
+N -300 50 -300 80 {lab=vss}
+C {lab_pin.sym} -300 80 0 0 {name=l18 lab=vss}
+T {about 10 ohm in power-down,
+holds the pin within 0.12 V
+of vss with the LO left on} -560 90 0 0 0.2 0.2 {}
+N -260 20 -240 20 {lab=clamp_gate}
+N -240 20 -240 170 {lab=clamp_gate}
+N -240 170 -200 170 {lab=clamp_gate}
+C {lab_wire.sym} -240 100 3 0 {name=l19 lab=clamp_gate}
+N 0 60 -200 60 {lab=input}
+N -200 60 -200 90 {lab=input}
+C {sg13g2_pr/sg13_lv_pmos.sym} -180 120 0 1 {name=m_clamp_on w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -200 120 0 0 {name=l20 lab=vdd}
+C {lab_pin.sym} -160 120 0 1 {name=l21 lab=enable}
+N -200 150 -200 190 {lab=clamp_gate}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 220 0 1 {name=m_clamp_off w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -200 220 0 0 {name=l22 lab=vss}
+C {lab_pin.sym} -160 220 0 1 {name=l23 lab=enable}
+N -200 250 -200 270 {lab=vss}
+C {lab_pin.sym} -200 270 0 0 {name=l24 lab=vss}
+T {the clamp gate follows the input
+node in power-down, about vdd - Vth,
+so its gate-drain voltage stays
+within the supply} -130 140 0 0 0.2 0.2 {}
 N 0 30 0 60 {lab=input}
 N 0 60 200 60 {lab=input}
 N 200 60 480 60 {lab=input}
@@ -44,8 +71,8 @@ C {lab_pin.sym} 200 200 0 1 {name=l4 lab=vss}
 T {40 vbn units, pins the
 CG average at 2 mA} 230 250 0 0 0.2 0.2 {}
 N 200 230 200 460 {lab=vss}
-N -200 300 140 300 {lab=vbn}
-N 140 300 140 200 {lab=vbn}
+N -400 330 140 330 {lab=vbn}
+N 140 330 140 200 {lab=vbn}
 N 140 200 160 200 {lab=vbn}
 N 480 60 480 90 {lab=input}
 C {sg13g2_pr/cap_cmim.sym} 480 120 0 0 {name=c_cs w=20u l=20u m=1 model=cap_cmim spiceprefix=X}
@@ -70,7 +97,16 @@ N 800 -460 800 -330 {lab=vdd}
 N 800 -270 800 -200 {lab=cs_bias}
 N 800 -200 800 -150 {lab=cs_bias}
 C {lab_wire.sym} 800 -240 3 0 {name=l7 lab=cs_bias}
+N 600 -200 700 -200 {lab=cs_bias}
 N 700 -200 740 -200 {lab=cs_bias}
+N 600 -200 600 -70 {lab=cs_bias}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -40 0 0 {name=m_cs_bias_hold w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 560 -40 0 0 {name=l25 lab=enable}
+C {lab_pin.sym} 600 -40 0 1 {name=l26 lab=vdd}
+N 600 -10 600 60 {lab=input}
+N 480 60 600 60 {lab=input}
+T {holds the CS gate at the
+input level in power-down} 380 -110 0 0 0.2 0.2 {}
 N 740 -200 800 -200 {lab=cs_bias}
 N 740 -200 740 -120 {lab=cs_bias}
 N 740 -120 760 -120 {lab=cs_bias}
@@ -81,8 +117,17 @@ current density, diode
 connected} 910 -150 0 0 0.2 0.2 {}
 N 800 -90 800 -30 {lab=cs_replica_source}
 C {lab_wire.sym} 800 -60 3 0 {name=l16 lab=cs_replica_source}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=r_cs_headroom w=2u l=4.3u m=1 b=0 body=vss model=rppd spiceprefix=X}
-C {lab_pin.sym} 800 30 0 1 {name=l9 lab=vss}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=r_cs_headroom w=2u l=4.07u m=1 b=0 body=vss model=rppd spiceprefix=X}
+N 800 30 800 70 {lab=replica_foot}
+C {lab_wire.sym} 800 50 3 0 {name=l35 lab=replica_foot}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 100 0 0 {name=m_replica_switch w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 100 0 0 {name=l27 lab=enable}
+C {lab_pin.sym} 800 100 0 1 {name=l28 lab=vss}
+N 800 130 800 150 {lab=vss}
+C {lab_pin.sym} 800 150 0 1 {name=l9 lab=vss}
+T {about 30 ohm, taken out of
+r_cs_headroom; opens the
+replica in power-down} 830 80 0 0 0.2 0.2 {}
 T {625 ohm lifts the bias,
 the CS source sits near
 0.25 V and m_cs_sink stays
@@ -144,8 +189,16 @@ T {2 kohm each, carry no DC,
 N 1700 -120 1900 -120 {lab=vsw}
 N 1900 -120 2160 -120 {lab=vsw}
 N 2160 -120 2300 -120 {lab=vsw}
-C {sg13g2_pr/rhigh.sym} 1900 -300 0 0 {name=r_top w=4u l=2u m=1 b=0 body=vss model=rhigh spiceprefix=X}
-N 1900 -460 1900 -330 {lab=vdd}
+C {sg13g2_pr/rhigh.sym} 1900 -300 0 0 {name=r_top w=4u l=1.945u m=1 b=0 body=vss model=rhigh spiceprefix=X}
+N 1900 -460 1900 -410 {lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 -380 0 0 {name=m_divider_switch w=100u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1860 -380 0 0 {name=l29 lab=disable}
+C {lab_pin.sym} 1900 -380 0 1 {name=l30 lab=vdd}
+N 1900 -350 1900 -330 {lab=divider_top}
+C {lab_wire.sym} 1900 -340 3 0 {name=l36 lab=divider_top}
+T {about 19 ohm at tt, taken out of
+r_top; vsw moves under 1 mV
+over the corners} 1620 -540 0 0 0.2 0.2 {}
 N 1900 -270 1900 -120 {lab=vsw}
 C {sg13g2_pr/rhigh.sym} 1900 200 0 0 {name=r_bottom w=4u l=6u m=1 b=0 body=vss model=rhigh spiceprefix=X}
 N 1900 -120 1900 170 {lab=vsw}
@@ -173,5 +226,18 @@ hold vsw under two thresholds
 at ff and 1.32 V, so the switch
 gates stay within the supply;
 idle at ss} 2200 0 0 0 0.2 0.2 {}
-C {ipin.sym} -200 380 0 0 {name=p9 lab=enable}
-N -200 380 -140 380 {lab=enable}
+C {ipin.sym} 1960 -330 0 0 {name=p9 lab=enable}
+N 1960 -330 2000 -330 {lab=enable}
+N 2000 -380 2000 -280 {lab=enable}
+N 2000 -380 2020 -380 {lab=enable}
+N 2000 -280 2020 -280 {lab=enable}
+N 2060 -460 2060 -410 {lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2040 -380 0 0 {name=m_invert_p w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2060 -380 0 1 {name=l31 lab=vdd}
+N 2060 -350 2060 -310 {lab=disable}
+C {lab_wire.sym} 2060 -330 3 0 {name=l32 lab=disable}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 -280 0 0 {name=m_invert_n w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2060 -280 0 1 {name=l33 lab=vss}
+N 2060 -250 2060 -230 {lab=vss}
+C {lab_pin.sym} 2060 -230 0 1 {name=l34 lab=vss}
+T {enable inverter} 2090 -300 0 0 0.2 0.2 {}
