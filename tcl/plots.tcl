@@ -6,14 +6,16 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval plots {
     variable usage {usage: tclsh plots.tcl [-values CSV] [-gain-power FILE] [-iip3 FILE]
-       [-rules DIR] [-doc DIR] [-data DIR] [-plots NAMES]
+       [-wake FILE] [-rules DIR] [-doc DIR] [-data DIR] [-plots NAMES]
 defaults: -values build/signoff/thuvex/spec/values.csv -gain-power runs/gain_power.txt
-          -iip3 runs/iip3.txt -rules build/rules -doc doc -data build/plots, every plot}
+          -iip3 runs/iip3.txt -wake runs/wake.txt -rules build/rules -doc doc
+          -data build/plots, every plot}
 
     variable defaults {
         -values build/signoff/thuvex/spec/values.csv
         -gain-power runs/gain_power.txt
         -iip3 runs/iip3.txt
+        -wake runs/wake.txt
         -rules build/rules
         -doc doc
         -data build/plots
@@ -21,7 +23,7 @@ defaults: -values build/signoff/thuvex/spec/values.csv -gain-power runs/gain_pow
     }
 
     variable all_plots {
-        gain_corners balun_corners offset_samples gain_power iip3
+        gain_corners balun_corners offset_samples gain_power iip3 wake
         layout_lo_balun layout_switch_pair layout_rf_gm
     }
 
@@ -158,13 +160,13 @@ proc plots::read_records {path kinds} {
 }
 
 # lines of one sweep sorted by input power, at least two and each power once
-proc plots::sweep {path key lines what} {
+proc plots::sweep {path key lines what {axis "an input power"}} {
     set lines [lsort -real -index 0 $lines]
     if {[llength $lines] < 2} {
         fail $path "fewer than two $what lines for $key"
     }
     if {[llength [lsort -unique -real -index 0 $lines]] < [llength $lines]} {
-        fail $path "two $what lines of $key share an input power"
+        fail $path "two $what lines of $key share $axis"
     }
     return $lines
 }
@@ -212,6 +214,20 @@ proc plots::read_iip3 {path} {
         }
         dict set sweep tones [sweep $path $key [dict get $sweep tones] tone]
     }
+}
+
+# one wake-up run, {source corner range} and its {time_ns offset_mv common_v} rows by time
+proc plots::read_wake {path} {
+    set runs [dict create]
+    foreach record [read_records $path {wake 3}] {
+        lassign $record kind key numbers
+        dict lappend runs $key $numbers
+    }
+    if {[dict size $runs] != 1} {
+        fail $path "wake lines of [dict size $runs] runs, not one"
+    }
+    set key [lindex [dict keys $runs] 0]
+    return [list $key [sweep $path $key [dict get $runs $key] wake "a time"]]
 }
 
 # gathering the plotted numbers
@@ -546,6 +562,27 @@ plot $clauses
 }]
 }
 
+proc plots::wake {options run} {
+    lassign $run key rows
+    lassign $key source corner range
+    set data [data_file $options wake.dat]
+    write_file $data "# $key: time_ns offset_mv common_v\n[table_text $rows]"
+    set file [quote $data]
+    set name [range_name $range]
+    draw $options wake [subst -nocommands {
+set title "IF during wake-up with the LO on, $corner, $name ($source)"
+set xlabel "time (ns)"
+set ylabel "differential IF offset (mV)"
+set y2label "IF common mode (V)"
+set ytics nomirror
+set y2tics
+set grid
+set key below maxrows 1
+plot $file using 1:2 axes x1y1 with lines lw 2 lc 1 title "offset, ifp - ifn", \\
+     '' using 1:3 axes x1y2 with lines lw 2 lc 2 title "common mode"
+}]
+}
+
 # layout pictures from the flat copies of check-rules
 
 # a metal is named by its key in rules::metals
@@ -661,6 +698,9 @@ proc plots::run {options} {
     if {"iip3" in $wanted} {
         dict set inputs iip3 [read_iip3 [dict get $options -iip3]]
     }
+    if {"wake" in $wanted} {
+        dict set inputs wake [read_wake [dict get $options -wake]]
+    }
     foreach name $wanted {
         if {[regexp {^layout_(.+)$} $name -> core]} {
             dict set inputs $name [read_layout $options $core]
@@ -672,6 +712,7 @@ proc plots::run {options} {
         switch -glob -- $name {
             gain_power {lappend images [gain_power $options [dict get $inputs gain_power]]}
             iip3 {lappend images [iip3 $options [dict get $inputs iip3]]}
+            wake {lappend images [wake $options [dict get $inputs wake]]}
             layout_* {lappend images [layout $options [string range $name 7 end] [dict get $inputs $name]]}
             default {lappend images [$name $options [dict get $inputs values]]}
         }

@@ -138,4 +138,21 @@ test iip3-4.3 "a missing two-tone file fails with its name" -body {
     refusal plots::read_iip3 [file join $scratch iip3.missing]
 } -match glob -result "*iip3.missing: no such file"
 
+# wake-up lines
+
+test wake-5.1 "wake lines come sorted by time with their run" -body {
+    plots::read_wake [input wake.txt "# wake-up\nwake transistors tt hg 6.1 -0.2 0.52\nwake transistors tt hg 2.0 0.0 0.72\n"]
+} -result {{transistors tt hg} {{2.0 0.0 0.72} {6.1 -0.2 0.52}}}
+
+foreach {name text pattern} {
+    two_runs "wake transistors tt hg 2 0 0.7\nwake transistors tt hl 6 0 0.5\n" "*garbled.txt: wake lines of 2 runs, not one"
+    same_time "wake transistors tt hg 2 0 0.7\nwake transistors tt hg 2.0 0 0.5\n" "*garbled.txt: two wake lines of transistors tt hg share a time"
+    one_line "wake transistors tt hg 2 0 0.7\n" "*garbled.txt: fewer than two wake lines for transistors tt hg"
+    missing_field "wake transistors tt hg 2 0\n" "*garbled.txt: line 1: wake needs 7 fields, has 6"
+} {
+    test wake-5.2-$name "wake file refuses $name" -body {
+        refusal plots::read_wake [input garbled.txt [subst -nocommands -novariables $text]]
+    } -match glob -result $pattern
+}
+
 finish
