@@ -12,7 +12,7 @@ C {ipin.sym} 680 -300 0 0 {name=p5 lab=vbp}
 C {opin.sym} 2300 -120 0 0 {name=p6 lab=vsw}
 C {iopin.sym} -400 -460 0 1 {name=p7 lab=vdd}
 C {iopin.sym} -400 460 0 1 {name=p8 lab=vss}
-N -400 -460 2060 -460 {lab=vdd}
+N -400 -460 1900 -460 {lab=vdd}
 N -400 460 1900 460 {lab=vss}
 N -400 -60 -300 -60 {lab=lo}
 N -300 -60 0 -60 {lab=lo}
@@ -35,19 +35,20 @@ N -240 170 -200 170 {lab=clamp_gate}
 C {lab_wire.sym} -240 100 3 0 {name=l19 lab=clamp_gate}
 N 0 60 -200 60 {lab=input}
 N -200 60 -200 90 {lab=input}
-C {sg13g2_pr/sg13_lv_pmos.sym} -180 120 0 1 {name=m_clamp_on w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -200 120 0 0 {name=l20 lab=vdd}
-C {lab_pin.sym} -160 120 0 1 {name=l21 lab=enable}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 120 0 1 {name=m_clamp_on w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -200 120 0 0 {name=l20 lab=vss}
+C {lab_pin.sym} -160 120 0 1 {name=l21 lab=divider_foot}
 N -200 150 -200 190 {lab=clamp_gate}
-C {sg13g2_pr/sg13_lv_nmos.sym} -180 220 0 1 {name=m_clamp_off w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 220 0 1 {name=m_clamp_off w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -200 220 0 0 {name=l22 lab=vss}
-C {lab_pin.sym} -160 220 0 1 {name=l23 lab=enable}
+C {lab_pin.sym} -160 220 0 1 {name=l23 lab=vbn}
 N -200 250 -200 270 {lab=vss}
 C {lab_pin.sym} -200 270 0 0 {name=l24 lab=vss}
-T {the clamp gate follows the input
-node in power-down, about vdd - Vth,
-so its gate-drain voltage stays
-within the supply} -130 140 0 0 0.2 0.2 {}
+T {the clamp gate takes the input node
+in power-down and vbn holds it at vss
+when running; no gate here sits at a
+rail across the LO ripple of the clamp
+gate, so no pair exceeds the supply} -130 140 0 0 0.2 0.2 {}
 N 0 30 0 60 {lab=input}
 N 0 60 200 60 {lab=input}
 N 200 60 480 60 {lab=input}
@@ -189,23 +190,26 @@ T {2 kohm each, carry no DC,
 N 1700 -120 1900 -120 {lab=vsw}
 N 1900 -120 2160 -120 {lab=vsw}
 N 2160 -120 2300 -120 {lab=vsw}
-C {sg13g2_pr/rhigh.sym} 1900 -300 0 0 {name=r_top w=4u l=1.945u m=1 b=0 body=vss model=rhigh spiceprefix=X}
-N 1900 -460 1900 -410 {lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 -380 0 0 {name=m_divider_switch w=100u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1860 -380 0 0 {name=l29 lab=disable}
-C {lab_pin.sym} 1900 -380 0 1 {name=l30 lab=vdd}
-N 1900 -350 1900 -330 {lab=divider_top}
-C {lab_wire.sym} 1900 -340 3 0 {name=l36 lab=divider_top}
-T {about 19 ohm at tt, taken out of
-r_top; vsw moves under 1 mV
-over the corners} 1620 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1900 -300 0 0 {name=r_top w=4u l=2u m=1 b=0 body=vss model=rhigh spiceprefix=X}
+N 1900 -460 1900 -330 {lab=vdd}
 N 1900 -270 1900 -120 {lab=vsw}
-C {sg13g2_pr/rhigh.sym} 1900 200 0 0 {name=r_bottom w=4u l=6u m=1 b=0 body=vss model=rhigh spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1900 200 0 0 {name=r_bottom w=4u l=5.98u m=1 b=0 body=vss model=rhigh spiceprefix=X}
 N 1900 -120 1900 170 {lab=vsw}
-N 1900 230 1900 460 {lab=vss}
+N 1900 230 1900 240 {lab=divider_foot}
+N 1900 240 1900 260 {lab=divider_foot}
+C {lab_wire.sym} 1900 250 3 0 {name=l36 lab=divider_foot}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 290 0 0 {name=m_divider_switch w=100u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1900 290 0 1 {name=l30 lab=vss}
+N 1900 320 1900 460 {lab=vss}
+C {ipin.sym} 1800 290 0 0 {name=p9 lab=enable}
+N 1800 290 1860 290 {lab=enable}
+T {about 6 ohm at tt, taken out of r_bottom;
+opens the divider and the clamp in
+power-down, vsw moves under 1.5 mV
+over the corners} 1560 330 0 0 0.2 0.2 {}
 T {vsw near 0.75 vdd from
 about 550 ohm, so the shared
-switch-gate bias settles fast} 1930 250 0 0 0.2 0.2 {}
+switch-gate bias settles fast} 1930 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2140 -40 0 0 {name=m_clamp_top w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2160 -40 0 1 {name=l40 lab=vss}
 N 2160 -120 2160 -90 {lab=vsw}
@@ -219,25 +223,11 @@ N 2120 40 2160 40 {lab=clamp_mid}
 N 2120 40 2120 100 {lab=clamp_mid}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2140 100 0 0 {name=m_clamp_bottom w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2160 100 0 1 {name=l41 lab=vss}
-N 2160 130 2160 460 {lab=vss}
-N 1900 460 2160 460 {lab=vss}
+N 2160 130 2160 240 {lab=divider_foot}
+N 2160 240 1900 240 {lab=divider_foot}
 T {two diodes at the switch length
 hold vsw under two thresholds
 at ff and 1.32 V, so the switch
 gates stay within the supply;
 idle at ss} 2200 0 0 0 0.2 0.2 {}
-C {ipin.sym} 1960 -330 0 0 {name=p9 lab=enable}
-N 1960 -330 2000 -330 {lab=enable}
-N 2000 -380 2000 -280 {lab=enable}
-N 2000 -380 2020 -380 {lab=enable}
-N 2000 -280 2020 -280 {lab=enable}
-N 2060 -460 2060 -410 {lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2040 -380 0 0 {name=m_invert_p w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2060 -380 0 1 {name=l31 lab=vdd}
-N 2060 -350 2060 -310 {lab=disable}
-C {lab_wire.sym} 2060 -330 3 0 {name=l32 lab=disable}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2040 -280 0 0 {name=m_invert_n w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2060 -280 0 1 {name=l33 lab=vss}
-N 2060 -250 2060 -230 {lab=vss}
-C {lab_pin.sym} 2060 -230 0 1 {name=l34 lab=vss}
-T {enable inverter} 2090 -300 0 0 0.2 0.2 {}
+
