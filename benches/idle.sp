@@ -41,7 +41,8 @@ foreach range 0 1
   save v(xdut.gatep) v(xdut.gaten) v(xdut.xlimit.drain_p) v(xdut.xlimit.drain_n) v(xdut.xlimit.tail) v(xdut.xlimit.bias)
   save v(xdut.tail) v(xdut.ifxp) v(xdut.ifxn) v(xdut.xbalun.input) v(xdut.xbalun.cg_drain)
   save v(xdut.xbalun.cs_gate) v(xdut.xbalun.cs_drain) v(xdut.xbalun.cs_source) v(xdut.xbalun.cs_bias)
-  save v(xdut.vsw) v(xdut.xbalun.clamp_mid)
+  save v(xdut.vsw) v(xdut.xbalun.clamp_mid) v(enable) v(xdut.xbalun.clamp_gate) v(xdut.xbalun.cs_replica_source)
+  save v(xdut.xbalun.replica_foot) v(xdut.xbalun.divider_foot)
   * 6 ps steps read the offset within 0.4 mV and the phase within 0.03 deg of 2 ps
   tran 1p 22n 0 6p
 
@@ -50,8 +51,15 @@ foreach range 0 1
   let stress = upper(stress, vecmax(spread(v(xdut.xbalun.cs_drain), v(xdut.xbalun.cs_gate), v(xdut.xbalun.cs_source), v(vss))))
   let stress = upper(stress, vecmax(spread(v(xdut.xbalun.cs_source), v(xdut.vbn), v(vss), v(vss))))
   let stress = upper(stress, vecmax(spread(v(xdut.xbalun.cs_bias), v(xdut.vbp), v(vdd), v(vdd))))
+  let stress = upper(stress, vecmax(spread(v(xdut.xbalun.cs_bias), v(xdut.xbalun.cs_bias), v(xdut.xbalun.cs_replica_source), v(vss))))
+  let stress = upper(stress, vecmax(spread(v(xdut.xbalun.replica_foot), v(enable), v(vss), v(vss))))
+  let stress = upper(stress, vecmax(spread(v(xdut.xbalun.input), v(enable), v(xdut.xbalun.cs_bias), v(vdd))))
+  let stress = upper(stress, vecmax(spread(v(lo), v(xdut.xbalun.clamp_gate), v(vss), v(vss))))
+  let stress = upper(stress, vecmax(spread(v(xdut.xbalun.input), v(xdut.xbalun.divider_foot), v(xdut.xbalun.clamp_gate), v(vss))))
+  let stress = upper(stress, vecmax(spread(v(xdut.xbalun.clamp_gate), v(xdut.vbn), v(vss), v(vss))))
   let stress = upper(stress, vecmax(spread(v(xdut.vsw), v(xdut.vsw), v(xdut.xbalun.clamp_mid), v(vss))))
-  let stress = upper(stress, vecmax(spread(v(xdut.xbalun.clamp_mid), v(xdut.xbalun.clamp_mid), v(vss), v(vss))))
+  let stress = upper(stress, vecmax(spread(v(xdut.xbalun.clamp_mid), v(xdut.xbalun.clamp_mid), v(xdut.xbalun.divider_foot), v(vss))))
+  let stress = upper(stress, vecmax(spread(v(xdut.xbalun.divider_foot), v(enable), v(vss), v(vss))))
   let stress = upper(stress, vecmax(spread(v(xdut.xlimit.drain_n), v(xdut.lop), v(xdut.xlimit.tail), v(vss))))
   let stress = upper(stress, vecmax(spread(v(xdut.xlimit.drain_p), v(xdut.lon), v(xdut.xlimit.tail), v(vss))))
   let stress = upper(stress, vecmax(spread(v(xdut.xlimit.tail), v(xdut.xlimit.bias), v(vss), v(vss))))
