@@ -41,6 +41,7 @@ foreach order 0 1 2
   reset
   save v(xdut.vbn) v(xdut.vbp) v(xdut.vg_a) v(xdut.vg_b) v(xdut.vsw) v(xdut.tail)
   save v(xdut.xbalun.cs_bias) v(xdut.xlimit.bias) v(ifp) v(ifn)
+  * 1 ns steps read the wake time within 0.6 ns of 0.5 ns steps, and a 4 us run ends on the same values
   tran 1n 2u 0 1n
 
   * timed from the start of the later edge
