@@ -167,14 +167,20 @@ block-lo_balun block-switch_pair: netlist layout
 block-rf_gm: netlist layout
 	signoff sim signoff/rf_gm.toml gm --corner tt
 
-# each block's bench once at the crossings of the ranges, recorded with the command
+# each block's bench once at the crossings of the ranges, recorded with the command;
+# ff_hot_high is the leakage corner and runs the standby bench alone
+CROSSINGS = ss_cold_bcs,ff_hot_low,ff_cold_wcs,sf,fs
+STANDBY_CROSSINGS = $(CROSSINGS),ff_hot_high
+
 crossings: netlist layout
 	@mkdir -p build/crossings runs
-	{ echo "# make crossings: signoff sim benches/crossings.toml BENCH --samples 0, for each bench"; \
+	{ echo "# make crossings: signoff sim benches/crossings.toml BENCH --corner CORNERS --samples 0, for each bench,"; \
+	  echo "# at $(CROSSINGS), and standby also at ff_hot_high"; \
 	  echo "# $(VIEWS)"; \
 	  echo "# source $$(git describe --always --dirty 2>/dev/null || echo unknown), $$(date -u +%Y-%m-%d)"; } > build/crossings/record.txt
-	for bench in idle zeroif compress lo_balun switch_pair gm; do \
-		signoff sim benches/crossings.toml $$bench --samples 0 > build/crossings/$$bench.txt 2>&1; \
+	for bench in idle zeroif compress lo_balun switch_pair gm standby; do \
+		if [ $$bench = standby ]; then corners=$(STANDBY_CROSSINGS); else corners=$(CROSSINGS); fi; \
+		signoff sim benches/crossings.toml $$bench --corner $$corners --samples 0 > build/crossings/$$bench.txt 2>&1; \
 		status=$$?; \
 		{ echo; echo "## $$bench (exit $$status)"; grep -v '^Not a sign-off' build/crossings/$$bench.txt; } >> build/crossings/record.txt; \
 	done
