@@ -29,11 +29,12 @@ define upper(a, b) (a + (b - a) * (b > a))
 define lower(a, b) (a + (b - a) * (b < a))
 define spread(d, g, s, b) (upper(upper(d, g), upper(s, b)) - lower(lower(d, g), lower(s, b)))
 
-save i(vdd) i(viref) v(vdd) v(vss) v(ifp) v(ifn) v(hilin) v(enable)
+save i(vdd) i(viref) v(vdd) v(vss) v(lo) v(ifp) v(ifn) v(hilin) v(enable)
 save v(xdut.lop) v(xdut.lon) v(xdut.gatep) v(xdut.gaten) v(xdut.tail) v(xdut.ifxp) v(xdut.ifxn)
 save v(xdut.vbn) v(xdut.vbp) v(xdut.vg_a) v(xdut.vg_b) v(xdut.vsw)
 save v(xdut.xbalun.input) v(xdut.xbalun.cg_drain) v(xdut.xbalun.cs_gate) v(xdut.xbalun.cs_drain)
 save v(xdut.xbalun.cs_source) v(xdut.xbalun.cs_bias) v(xdut.xbalun.cs_replica_source) v(xdut.xbalun.clamp_mid)
+save v(xdut.xbalun.clamp_gate) v(xdut.xbalun.divider_foot) v(xdut.xbalun.replica_foot)
 save v(xdut.xlimit.drain_p) v(xdut.xlimit.drain_n) v(xdut.xlimit.tail) v(xdut.xlimit.bias)
 save v(xdut.xgm.gate_a) v(xdut.xgm.gate_b) v(xdut.xgm.source_a) v(xdut.xgm.source_b)
 save v(xdut.xgm.higain) v(xdut.xgm.gate_bleed)
@@ -51,6 +52,7 @@ print standby_ua
 
 let vdd = v(vdd)
 let vss = v(vss)
+let lo = v(lo)
 let enable = v(enable)
 let hilin = v(hilin)
 let ifp = v(ifp)
@@ -69,14 +71,20 @@ let vg_b = v(xdut.vg_b)
 let vsw = v(xdut.vsw)
 
 * lo_balun
-let stress = spread(v(xdut.xbalun.cg_drain), vdd, v(xdut.xbalun.input), vss)
+let stress = spread(lo, v(xdut.xbalun.clamp_gate), vss, vss)
+let stress = upper(stress, spread(v(xdut.xbalun.input), v(xdut.xbalun.divider_foot), v(xdut.xbalun.clamp_gate), vss))
+let stress = upper(stress, spread(v(xdut.xbalun.clamp_gate), vbn, vss, vss))
+let stress = upper(stress, spread(v(xdut.xbalun.cg_drain), vdd, v(xdut.xbalun.input), vss))
 let stress = upper(stress, spread(v(xdut.xbalun.input), vbn, vss, vss))
 let stress = upper(stress, spread(v(xdut.xbalun.cs_bias), vbp, vdd, vdd))
+let stress = upper(stress, spread(v(xdut.xbalun.input), enable, v(xdut.xbalun.cs_bias), vdd))
 let stress = upper(stress, spread(v(xdut.xbalun.cs_bias), v(xdut.xbalun.cs_bias), v(xdut.xbalun.cs_replica_source), vss))
+let stress = upper(stress, spread(v(xdut.xbalun.replica_foot), enable, vss, vss))
 let stress = upper(stress, spread(v(xdut.xbalun.cs_drain), v(xdut.xbalun.cs_gate), v(xdut.xbalun.cs_source), vss))
 let stress = upper(stress, spread(v(xdut.xbalun.cs_source), vbn, vss, vss))
+let stress = upper(stress, spread(v(xdut.xbalun.divider_foot), enable, vss, vss))
 let stress = upper(stress, spread(vsw, vsw, v(xdut.xbalun.clamp_mid), vss))
-let stress = upper(stress, spread(v(xdut.xbalun.clamp_mid), v(xdut.xbalun.clamp_mid), vss, vss))
+let stress = upper(stress, spread(v(xdut.xbalun.clamp_mid), v(xdut.xbalun.clamp_mid), v(xdut.xbalun.divider_foot), vss))
 
 * lo_limiter
 let stress = upper(stress, spread(v(xdut.xlimit.drain_n), lop, v(xdut.xlimit.tail), vss))
