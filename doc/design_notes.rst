@@ -721,3 +721,57 @@ at tt, extracted cores), which the 1 dB row would not catch with the model
 them by -2.9 dB (high gain) and -1.9 dB (high linearity), so
 tests/faults/balun_bias.patch plants that slip, and CI caught it.
 
+
+Balun input with the LO left on in power-down
+---------------------------------------------
+
+With enable low the balun's sinks are off, and an LO left running reaches
+the input node through c_in. With the common-gate gate at vdd the node is
+clamped at its troughs near vdd - Vth and its peaks rise to about vdd +
+0.75 V. Three ways of holding the node within the supply were run in scratch
+decks on the schematic cells, with c_in at 5.4 pF, the bias nodes forced to
+their power-down levels and the LO at 0 dBm for 30 ns:
+
+1. The common-gate gate taken to vss. The common-gate device and the sink
+   then clamp the troughs near -0.43 V, so the common-gate device sees 1.66 V
+   from drain to source and the common-source device 1.79 V from gate to
+   drain at ff_cold.
+2. An NMOS from the lo pin to vss, 60 um, with its gate at vdd. The pin stays
+   within 0.11 V of vss and the input node within 1.02 to 1.20 V, but the
+   pin's DC level is the LO source's, 0 V, so its troughs put 1.41 V across
+   the clamp's own gate and drain at ff_cold. The common-source gate, held
+   at vdd, reached 1.39 V.
+3. The same clamp with its gate taken from the input node, which the
+   common-gate device holds near vdd - Vth in power-down, and the
+   common-source gate bias tied to the input node as well. Every terminal
+   pair stays within the supply at tt, ss_hot and ss_cold (1.21 V at most,
+   at tt). At ff_cold the widest pair is 1.3245 V: the 0.13 V of LO left at
+   the pin reaches the common-source drain through the gate-drain
+   capacitance, and the loads tied to vdd carry 4.5 mV of ripple above it.
+   A 120 um and a 240 um clamp gave 1.322 V and 1.321 V, because the ripple
+   scales with what is left at the pin.
+
+The supply at ff_cold is the row's limit, 1.32 V, so any LO ripple on a node
+tied to a rail puts some pair above it, whatever the clamp. The third
+arrangement is built. Its clamp costs about 0.3 dB of small-signal LO return
+loss and does not move the offset, the balun phase or the gate amplitude by
+more than the run-to-run noise (idle at tt and ss_hot, scratch). The
+standby_stress row at ff_cold stays in signoff/pending with its best figure.
+
+Power-down switch gates in the LO ripple
+----------------------------------------
+
+The first cut of the balun's power-down opened the vsw divider with a PMOS
+between vdd and r_top, driven by a local inverter of enable, and drove the
+pin clamp's gate from a PMOS and an NMOS on enable. The idle bench's device
+voltage rose to 1.409 V at ff_cold (scratch, schematic balun): the pin clamp's
+gate node, held at vss when running, picks up 0.1 V of LO through the
+clamp's gate-drain capacitance, and both drivers face it with a terminal at
+vdd. The inverter's output under the divider switch also swung 0.33 mV below
+vss. The divider is now opened at its foot by an NMOS whose gate is the
+enable pin itself, with its 6 ohm taken out of r_bottom, so vsw rises to vdd
+in power-down and moves by at most 1.5 mV over the corners when running. The
+pin clamp's gate is passed from the input node by an NMOS gated from the
+divider foot, which sits near 3 mV when running and at vdd in power-down, and
+is held at vss by an NMOS on vbn. No gate at a rail then faces a node with LO
+ripple, and the idle device voltage is 1.3200 V at ff_cold and 1.22 V at tt.
