@@ -91,19 +91,14 @@ if2mhz: extracted build/if2mhz/.spiceinit
 	cp build/if2mhz/record.txt runs/if2mhz.txt
 	cat runs/if2mhz.txt
 
-# the IF during an LO-on wake-up at typical, averaged over whole LO periods.
-# lo_balun's layout does not hold its power-down devices yet, so this record
-# runs the balun's schematic beside the other two extracted cores.
-WAKE_VIEWS = extracted switch_pair and rf_gm, schematic lo_balun, lo_limiter, bias_tree and if_buffer
-
-wake: netlist layout build/wake/.spiceinit
-	signoff extract signoff/thuvex.toml switch_pair rf_gm
+# the IF during an LO-on wake-up at typical, averaged over whole LO periods
+wake: extracted build/wake/.spiceinit
 	rm -f build/wake/wake_table.txt
 	cd build/wake && ngspice -b $(CURDIR)/benches/wake_lo.sp > ngspice.log 2>&1
 	@if grep -qi error build/wake/ngspice.log || [ ! -s build/wake/wake_table.txt ]; then \
 		echo "wake run failed: $$(grep -i -m1 error build/wake/ngspice.log || echo 'no table') (build/wake/ngspice.log)"; exit 1; \
 	fi
-	{ echo "# make wake: benches/wake_lo.sp at tt, $(WAKE_VIEWS),"; \
+	{ echo "# make wake: benches/wake_lo.sp at tt, $(VIEWS),"; \
 	  echo "# LO at 0 dBm from 0 ns, enable and iref raised together at 100 ns, high-gain range"; \
 	  echo "# source $$(git describe --always --dirty 2>/dev/null || echo unknown), $$(date -u +%Y-%m-%d)"; \
 	  echo "# wake SOURCE CORNER RANGE time_ns offset_mv common_v, each the mean of 10 LO periods"; \

@@ -8,7 +8,7 @@
 
 .include ../build/xschem/bias_tree.spice
 .include ../build/extracted/rf_gm.spice
-.include ../build/xschem/lo_balun.spice
+.include ../build/extracted/lo_balun.spice
 .include ../build/extracted/switch_pair.spice
 .include ../build/xschem/lo_limiter.spice
 .include ../build/xschem/if_buffer.spice
