@@ -17,10 +17,10 @@ N -400 460 1900 460 {lab=vss}
 N -400 -60 -300 -60 {lab=lo}
 N -300 -60 0 -60 {lab=lo}
 N 0 -60 0 -30 {lab=lo}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=c_in w=30u l=30u m=4 model=cap_cmim spiceprefix=X}
-T {5.4 pF as four 30 um units,
-12 ohm at 2.44 GHz, for the
-10 dB LO return loss} 20 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=c_in w=30u l=30u m=6 model=cap_cmim spiceprefix=X}
+T {8.1 pF as six 30 um units,
+8 ohm at 2.44 GHz, so the LO
+return loss clears 11 dB} 20 -50 0 0 0.2 0.2 {}
 N -300 -60 -300 -10 {lab=lo}
 C {sg13g2_pr/sg13_lv_nmos.sym} -280 20 0 1 {name=m_pin_clamp w=60u l=0.13u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -300 20 0 0 {name=l17 lab=vss}
