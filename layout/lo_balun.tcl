@@ -50,7 +50,7 @@ proc place {device name x y params} {
 
 set left -61.0
 set right 61.0
-set top 169.6
+set top 201.4
 set stack {via1 via2 via3 via4}
 
 # substrate ring and tie rows
@@ -231,7 +231,7 @@ rect metal4 18.6 29.9 19.6 37.0
 via via3 19.1 30.35
 via via3 19.1 36.6
 via {via3 via4 via5} 56.0 36.6
-rect metal6 54.5 35.78 57.5 111.0
+rect metal6 54.5 35.78 57.5 142.8
 pin cs_source metal4 18.6 33.5 19.6 34.0 0
 
 # common source gate: from its pads up to the coupling capacitor
@@ -242,14 +242,16 @@ pin cs_gate metal4 23.0 33.5 24.0 34.0 0
 pin cg_drain metal3 -31.0 27.5 -30.6 28.4 0
 pin cs_drain metal3 30.6 27.5 31.0 28.4 0
 
-# input capacitor, four units, lo on the left edge
-place cap_cmim c_in -59.5 41.5 {w 30 l 30 nx 2 ny 2}
-rect metal5 -28.5 44.0 -27.5 102.0
-foreach y {54.0 86.0} {
+# input capacitor, six units, lo on the left edge
+place cap_cmim c_in -59.5 41.5 {w 30 l 30 nx 2 ny 3}
+rect metal5 -28.5 44.0 -27.5 134.0
+foreach y {54.0 86.0 118.0} {
     rect metal6 -29.5 $y -26.5 [expr {$y + 6.0}]
 }
 foreach x {-46.0 -14.0} {
-    rect metal6 $x 70.0 [expr {$x + 4.0}] 76.0
+    foreach y {70.0 101.8} {
+        rect metal6 $x $y [expr {$x + 4.0}] [expr {$y + 6.0}]
+    }
 }
 rect metal6 $left 55.5 -58.5 58.7
 pin lo metal6 $left 55.5 [expr {$left + 0.6}] 58.7
@@ -263,7 +265,7 @@ place cap_cmim c_cs_shunt 35.0 62.0 {w 10 l 10}
 rect metal5 29.0 66.4 33.0 67.6
 via via5 32.3 67.0
 rect metal6 31.48 66.18 36.2 67.82
-rect metal5 40.0 73.0 41.5 109.6
+rect metal5 40.0 73.0 41.5 141.4
 
 # gate bias: pmos source, diode replica, headroom resistor, feed resistor
 place rppd r_cs_feed 26.0 42.0 {w 2 l 4.8 guard 0 bar 0}
@@ -329,14 +331,14 @@ rect metal2 43.88 49.0 $right 49.6
 pin vbp metal2 [expr {$right - 0.3}] 49.0 $right 49.6
 
 # common source bypass, eight units joined into one plate pair
-place cap_cmim c_cs_source -59.3 109.0 {w 28 l 28 nx 4 ny 2}
+place cap_cmim c_cs_source -59.3 140.8 {w 28 l 28 nx 4 ny 2}
 foreach x {-29.8 0 29.8} {
-    rect metal5 [expr {$x - 0.5}] 112.0 [expr {$x + 0.5}] 165.0
-    foreach y {123.9 153.7} {
+    rect metal5 [expr {$x - 0.5}] 143.8 [expr {$x + 0.5}] 196.8
+    foreach y {155.7 185.5} {
         rect metal6 [expr {$x - 1.5}] [expr {$y - 1.5}] [expr {$x + 1.5}] [expr {$y + 1.5}]
     }
 }
-foreach y {122.0 152.0} {
+foreach y {153.8 183.8} {
     rect metal5 $left [expr {$y - 1.0}] -59.0 [expr {$y + 1.0}]
     rect metal5 59.0 [expr {$y - 1.0}] $right [expr {$y + 1.0}]
     via $stack [expr {$left + 0.3}] $y
