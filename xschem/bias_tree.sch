@@ -181,7 +181,7 @@ N -440 230 -380 230 {lab=disable}
 N -380 230 -380 360 {lab=disable}
 N -380 360 800 360 {lab=disable}
 C {lab_pin.sym} -380 360 0 0 {name=l25 lab=disable}
-C {sg13g2_pr/sg13_lv_pmos.sym} -280 -300 0 0 {name=m_vbp_off l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -280 -300 0 0 {name=m_vbp_off l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -260 -330 -260 -400 {lab=vdd}
 N -260 -300 -220 -300 {lab=vdd}
 C {lab_pin.sym} -220 -300 0 1 {name=l26 lab=vdd}
@@ -195,7 +195,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=m_iref_hold l=0.13u w=2u ng=1 m=1
 N 20 300 60 300 {lab=vss}
 C {lab_pin.sym} 60 300 0 1 {name=l29 lab=vss}
 N -20 300 -20 360 {lab=disable}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 300 0 0 {name=m_vbn_off l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 300 0 0 {name=m_vbn_off l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 400 -150 400 270 {lab=vbn}
 N 400 330 400 400 {lab=vss}
 N 400 300 440 300 {lab=vss}
@@ -216,12 +216,15 @@ N 800 300 800 360 {lab=disable}
 T {local inverse of enable,
 sized as the range inverter} -420 150 0 0 0.2 0.2 {}
 T {vbp to vdd when off, so no
-pmos mirror conducts} -420 -180 0 0 0.2 0.2 {}
+pmos mirror conducts; 8 um holds
+it within 2 mV of vdd against
+the LO left running} -420 -180 0 0 0.2 0.2 {}
 T {190 ohm, 9 mV off the pin;
 l=0.13u leaks least off} 100 -90 0 0 0.2 0.2 {}
 T {holds the pin side at vss
 when off, so a running sink
 carries nothing} -250 230 0 0 0.2 0.2 {}
-T {1 um pull-downs on vbn,
-vg_b and vg_a: clear the
-node in ns, leak < 1 nA} 640 170 0 0 0.2 0.2 {}
+T {pull-downs on vbn (8 um, the
+balun sinks couple the LO into it),
+vg_b and vg_a (1 um): clear the
+node in ns, leak < 1 nA each} 640 170 0 0 0.2 0.2 {}
