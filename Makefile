@@ -16,7 +16,7 @@ LAYOUTS = lo_balun switch_pair rf_gm
 VIEWS = extracted lo_balun, switch_pair and rf_gm, schematic lo_limiter, bias_tree and if_buffer
 CORES = transistors, $(VIEWS)
 
-.PHONY: netlist layout model extracted lo-drive iip3-model sim check-measure test if2mhz wake crossings redraw clean
+.PHONY: netlist layout model extracted lo-drive iip3-model sim check-measure test if2mhz wake standby-long crossings redraw clean
 
 netlist: $(NETLISTS)
 
@@ -106,6 +106,26 @@ wake: extracted build/wake/.spiceinit
 	@mkdir -p runs
 	cp build/wake/record.txt runs/wake.txt
 	tail -3 runs/wake.txt
+
+# the standby bench at ff_cold with the LO left on for 500 ns, to show that
+# the peak device voltage read in its 30 ns does not creep
+standby-long: extracted build/standby_long/.spiceinit
+	rm -f build/standby_long/ngspice.log
+	{ sed 's|^\.include \.\./|.include $(CURDIR)/|' benches/standby_long.sp; \
+	  sed -e 1d -e 's|^\.include \.\./|.include $(CURDIR)/|' benches/standby.sp; } > build/standby_long/standby_long.cir
+	cd build/standby_long && ngspice -b -D stop=530n standby_long.cir > ngspice.log 2>&1
+	@if grep -qi error build/standby_long/ngspice.log \
+			|| ! grep -q '^stress_last' build/standby_long/ngspice.log; then \
+		echo "standby-long run failed: $$(grep -i -m1 error build/standby_long/ngspice.log || echo 'no stress_last') (build/standby_long/ngspice.log)"; exit 1; \
+	fi
+	{ echo "# make standby-long: benches/standby_long.sp ahead of benches/standby.sp, ngspice -b -D stop=530n,"; \
+	  echo "# ff_cold, $(VIEWS), enable low, LO off to 30 ns and on at 0 dBm to 530 ns"; \
+	  echo "# source $$(git describe --always --dirty 2>/dev/null || echo unknown), $$(date -u +%Y-%m-%d)"; \
+	  echo "# stress_first is the widest device voltage over 30 to 60 ns, stress_last over 500 to 530 ns"; \
+	  grep -E '^(standby_ua|standby_stress_v|stress_first|stress_last) ' build/standby_long/ngspice.log; } > build/standby_long/record.txt
+	@mkdir -p runs
+	cp build/standby_long/record.txt runs/standby_long.txt
+	cat runs/standby_long.txt
 
 # the drawn testbench around the thuvex symbol, schematic cores at tt
 .PHONY: example example-netlist

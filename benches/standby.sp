@@ -6,8 +6,13 @@
 
 vdd vdd 0 {vdd}
 vss vss 0 0
+* the level above's 50 uA reference sink left running, a mirror on its own
+* supply, which stops at vss when the pin is held there
+vsink sink_supply 0 {vdd}
+isink sink_supply sink_gate 50u
+xsink_diode sink_gate sink_gate vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+xsink iref_sink sink_gate vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
 viref iref_sink iref 0
-iref iref_sink vss 50u
 vhilin hilin vss 0
 venable enable vss 0
 
@@ -40,11 +45,20 @@ save v(xdut.xgm.gate_a) v(xdut.xgm.gate_b) v(xdut.xgm.source_a) v(xdut.xgm.sourc
 save v(xdut.xgm.higain) v(xdut.xgm.gate_bleed)
 save v(xdut.xbuf.follower_drain) v(xdut.xbuf.enable_n)
 save v(xdut.xbias.a_drain) v(xdut.xbias.b_drain) v(xdut.xbias.replica_source) v(xdut.xbias.higain)
+save v(iref) v(xdut.xbias.iref_inner) v(xdut.xbias.disable)
+
+* ngspice -D stop=TIME runs the LO longer, as make standby-long does
+set long = 0
+if $?stop = 0
+  set stop = 60n
+else
+  set long = 1
+end
 
 * 5 ps reads the LO-on peaks within 0.5 mV of a 2 ps run, 10 ps within 3.2 mV
-tran 1p 60n 0 5p
+tran 1p $stop 0 5p
 
-* the reference sink takes its current from vss through the hold switch, so only current into the pin counts
+* only current into the pin counts, because current out of it is the sink's own
 let supply = -i(vdd) + upper(i(viref), 0)
 meas tran supply_mean avg supply from=20n to=30n
 let standby_ua = supply_mean * 1e6
@@ -132,10 +146,23 @@ let stress = upper(stress, spread(v(xdut.xbias.a_drain), vg_a, v(xdut.xbias.repl
 let stress = upper(stress, spread(v(xdut.xbias.replica_source), v(xdut.xbias.higain), vss, vss))
 let stress = upper(stress, spread(v(xdut.xbias.higain), hilin, vdd, vdd))
 let stress = upper(stress, spread(v(xdut.xbias.higain), hilin, vss, vss))
+let stress = upper(stress, spread(v(xdut.xbias.disable), enable, vdd, vdd))
+let stress = upper(stress, spread(v(xdut.xbias.disable), enable, vss, vss))
+let stress = upper(stress, spread(vbp, enable, vdd, vdd))
+let stress = upper(stress, spread(v(xdut.xbias.iref_inner), enable, v(iref), vss))
+let stress = upper(stress, spread(v(iref), v(xdut.xbias.disable), vss, vss))
+let stress = upper(stress, spread(vbn, v(xdut.xbias.disable), vss, vss))
+let stress = upper(stress, spread(vg_b, v(xdut.xbias.disable), vss, vss))
+let stress = upper(stress, spread(vg_a, v(xdut.xbias.disable), vss, vss))
 
-meas tran stress_peak max stress from=30n to=60n
+meas tran stress_peak max stress from=30n to=$stop
 let standby_stress_v = stress_peak
 print standby_stress_v
+if $long = 1
+  let last = time[length(time) - 1] - 30n
+  meas tran stress_first max stress from=30n to=60n
+  meas tran stress_last max stress from=$&last to=$stop
+end
 .endc
 
 .end
