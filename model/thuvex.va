@@ -40,13 +40,13 @@ module thuvex(rf, lo, ifp, ifn, hilin, enable, iref, vdd, vss);
 
     // supply and reference, typical values at tt
     parameter real idd = 5.9e-3 from [0:inf);
-    parameter real riref = 15.4e3 from (0:inf);
+    parameter real riref = 15.6e3 from (0:inf);
 
     // range pin threshold and width
     parameter real vsel = 0.05 from (0:inf);
 
     // power-down: supply current and the iref pin's hold-down
-    parameter real istandby = 10e-9 from [0:inf);
+    parameter real istandby = 76e-9 from [0:inf);
     parameter real rpin = 1e3 from (0:inf);
 
     real sel, en, v, i_hg, i_hl, igm, s, av, vocm;
