@@ -9,6 +9,7 @@ balance and drives a single-balanced switching pair. A
 common-source transconductor gives a high-gain range and, with the range pin
 high, a high-linearity range about 10 dB lower. The IF leaves through NMOS
 source followers, DC coupled, for a next stage of 1 pF and 10 kohm per leg.
+The enable pin powers the mixer down to a standby current under 1 uA.
 
 Function
 --------
@@ -36,7 +37,10 @@ gates around vsw, so that the balance at the gates does not follow the
 balun's over supply and temperature. The
 range pin hilin switches the transconductor's source degeneration and its
 bias replicas in bias_tree. The followers of if_buffer take their sink bias
-from the same tree, which is fed by the reference current at iref.
+from the same tree, which is fed by the reference current at iref. With
+enable low, bias_tree opens the reference and takes every bias to its rail,
+lo_balun opens the vsw divider and clamps the LO pin, and if_buffer opens a
+header in the follower drains.
 
 lo_balun, switch_pair and rf_gm are drawn in Magic (doc/layout_lo_balun.png,
 doc/layout_switch_pair.png, doc/layout_rf_gm.png). lo_limiter, bias_tree and
@@ -52,7 +56,9 @@ rf         input     RF input, 50 ohm rppd termination at the pin, cap_cmim coup
 lo         input     LO input, single-ended, cap_cmim coupled, 0 dBm nominal
 ifp, ifn   output    differential IF, DC coupled, 1 pF and 10 kohm to vss per leg
 hilin      input     range select, CMOS level, high selects the high-linearity range
-iref       input     bias reference, 50 uA drawn out of the pin to vss
+enable     input     CMOS level, high runs the mixer, low powers it down
+iref       input     bias reference, 50 uA drawn out of the pin to vss, held at vss
+                     when enable is low
 vdd, vss   supply    1.2 V nominal
 ========== ========= ===============================================================
 
@@ -111,12 +117,18 @@ at tt: the signoff run on commit 0fef087, before it, gave 7.05 mW there. The off
 5.6 mV per range, with the worst sample 10.04 mV at ss_hot, 12.84 mV at
 ss_cold and 10.13 mV at ff_cold (a scratch reading of the run's idle
 figures). Without mismatch the offset is at most 3.1 mV at the four corners
-and at most 4.7 mV at the five crossings of ``make crossings``
-(runs/crossings.txt, commit 1249725, extracted), where every row of
-benches/crossings.toml holds. There the worst of 30 seeds at ff, 85 C and
-1.08 V is 10.5 mV. The balun's imbalance reaches 0.52 dB at that crossing,
-over the stretch goal's 0.5 dB, which the specification sets at its four
-corners; it is listed in signoff/pending.
+and at most 4.5 mV at the five crossings of ``make crossings``
+(runs/crossings.txt, commit 5a5391a, extracted cores). There every row of
+benches/crossings.toml holds but three, which are listed in
+signoff/pending: the stress row at ff, -20 C and 1.32 V with the slow
+passives, 1.3227 V in the first LO period and 1.31 V after it, the standby
+current at ff and 85 C, and the standby stress at the two 1.32 V crossings
+(see Power-down). The worst of 30 seeds at ff,
+85 C and 1.08 V was 10.5 mV in the record before the power-down (commit
+1249725). The balun's imbalance reaches 0.56 dB at that crossing in the
+balun's block bench (0.47 dB in the idle bench), over the stretch goal's
+0.5 dB, which the specification sets at its four corners; it is listed in
+signoff/pending.
 
 The noise figure row is a stretch goal of the specification, like the
 imbalance row. It is an estimate from two .noise runs with the LO held at
@@ -167,23 +179,26 @@ which keeps the follower sinks saturated.
 Input match
 ~~~~~~~~~~~
 
-============================= ======== ======== ======== ======== ====== ====================================
-Parameter                     tt       ss_hot   ss_cold  ff_cold  Unit   Source
-============================= ======== ======== ======== ======== ====== ====================================
-LO return loss, 0 dBm drive   5.3      5.2      5.3      5.6      dB     idle bench, fundamental at the pin
-RF return loss, small signal  15.3     14.3     15.5     14.5     dB     input shunt fitted by the model bench
-============================= ======== ======== ======== ======== ====== ====================================
+=============================== ======== ======== ======== ======== ====== ===========
+Parameter                       tt       ss_hot   ss_cold  ff_cold  Unit   Limit
+=============================== ======== ======== ======== ======== ====== ===========
+LO return loss, small signal    11.67    11.41    11.85    11.89    dB     at least 10
+RF return loss, high gain       16.03    15.09    16.40    14.83    dB     at least 10
+RF return loss, high linearity  19.36    17.46    20.54    17.43    dB     at least 10
+LO return loss, 0 dBm drive     @CI_LORL_TT@     @CI_LORL_SH@     @CI_LORL_SC@     @CI_LORL_FC@     dB     stated
+=============================== ======== ======== ======== ======== ====== ===========
 
-Both rows come from the signoff run named above, on the extracted cores.
-The LO pin is the common-gate input of the balun and, at 0 dBm, loads the
-source with about 150 ohm in parallel with 0.42 pF (model bench, tt), so
-most of the drive is reflected. The balun is sized for the switch-gate swing,
-not for match, and the gain holds over the LO range below. The RF pin is the
-50 ohm rppd termination in parallel with the coupling capacitor and the
-transconductor's gate. The RF return loss is the reflection against 50 ohm at
-2.44 GHz of the shunt resistance and capacitance that the model bench fits
-from the rf_gm block run at -36 dBm with the LO on (37.6 to 42.5 ohm with 405
-to 431 fF), computed from the model bench's figures of the run named above.
+The small-signal rows come from the match bench, an .ac run at 2.44 GHz
+with 50 ohm ports at the operating point with the LO off, in ``signoff sim
+signoff/thuvex.toml match --samples 0`` on commit 8a8d57b (extracted
+lo_balun, switch_pair and rf_gm). The LO pin is the common-gate input of the
+balun, whose 1/gm sets the real part near 50 ohm, behind 8.1 pF of c_in. The
+RF pin is the 50 ohm rppd termination in parallel with the coupling
+capacitor and the transconductor's gates. The last row is the fundamental at
+the LO pin at full drive, from the idle bench of the signoff run named at the
+head of this section. A 2 mA common-gate device cannot stay matched across
+the LO's peak current, so most of the drive is reflected there, and the gain
+holds over the LO range below.
 
 LO drive
 ~~~~~~~~
@@ -199,6 +214,62 @@ High-gain gain   16.01     16.15     16.21     16.21     dB
 High-linearity   6.09      6.19      6.22      6.20      dB
 Gain step        9.92      9.96      9.99      10.01     dB
 ================ ========= ========= ========= ========= ======
+
+Power-down
+~~~~~~~~~~
+
+With enable low every current of the mixer stops. bias_tree opens a switch
+between the iref pin and its reference diode, holds the pin at vss and takes
+vbp to vdd and vbn, vg_a and vg_b to vss, so every mirror, sink and bleed is
+off. lo_balun opens its vsw divider at the foot, so vsw rises to vdd, and
+if_buffer opens a header in the follower drains, so ifp and ifn fall to vss
+through the next stage. A reference sink that keeps running at the level
+above carries nothing, because the pin is held at vss.
+
+The level above stops the LO before it lowers enable, and raises enable
+before it starts the LO. The standby current is specified with the LO
+stopped. An LO left running does no harm: a clamp on the lo pin, driven from
+the balun's input node, keeps that node within the supply, and no device
+sees more than 1.21 V at tt.
+
+================================================ ======== ======== ======== ======== ====== ===========
+Parameter                                        tt       ss_hot   ss_cold  ff_cold  Unit   Limit
+================================================ ======== ======== ======== ======== ====== ===========
+Standby current, vdd and iref, LO off            0.076    0.142    0.002    0.128    uA     at most 1
+Widest device voltage, LO left on at 0 dBm       1.207    1.110    1.148    1.325    V      at most 1.32
+Wake-up time, every bias node within 1 %         52.6     60.9     63.8     43.2     ns     at most 1000
+Overshoot of vg_a and vg_b after wake-up         0.09     0.06     0.07     0.15     %      at most 10
+================================================ ======== ======== ======== ======== ====== ===========
+
+The rows come from ``signoff sim signoff/thuvex.toml standby wake --samples
+0`` on commit 8a8d57b (extracted lo_balun, switch_pair and rf_gm, the other
+cells on their schematics). The standby bench starts in power-down, reads the
+supply current plus any current into the iref pin over 20 to 30 ns with the
+LO off, then runs the LO at 0 dBm for 30 ns. Its reference is a 50 uA mirror
+that stays on. The widest device voltage at ff_cold, 1.325 V, misses the
+1.32 V of its project row, because the supply there is itself 1.32 V and the
+LO left at the pin puts a few mV of ripple on the balun loads above it. The
+row is listed in signoff/pending. ``make standby-long`` (runs/standby_long.txt)
+runs 500 ns of LO at ff_cold, and the widest voltage over its last 30 ns is
+no higher than over its first 30 ns. At ff, 85 C and 1.32 V, outside the
+characterised corners, the standby current is 3.23 uA, and 2.71 uA at ff,
+85 C and 1.08 V (``make crossings``, runs/crossings.txt, commit 5a5391a),
+mostly subthreshold leakage of the balun's sinks.
+
+The wake bench starts in power-down with the LO off and raises enable and
+iref with 1 ns edges in three orders: together, iref 100 ns early and iref
+100 ns late. The wake-up time is counted from the later edge until vbn, vbp,
+vg_a, vg_b, vsw, the balun's common-source bias, the limiter's bias, the tail
+and the IF common mode stay within 1 % of their final values. The table gives
+the worst order. The LO-on settling after that is the 16 ns of the settle
+bench, so the IF is usable about 80 ns after the later edge.
+
+.. image:: wake.png
+
+``make wake`` (runs/wake.txt) runs the wake-up at tt with the LO on from the
+start, enable and iref raised together at 100 ns. The IF offset swings to
+about -4 mV 40 ns after the edge and is within 0.01 mV of its final value
+70 ns after it.
 
 Characteristics over corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -775,3 +775,32 @@ pin clamp's gate is passed from the input node by an NMOS gated from the
 divider foot, which sits near 3 mV when running and at vdd in power-down, and
 is held at vss by an NMOS on vbn. No gate at a rail then faces a node with LO
 ripple, and the idle device voltage is 1.3200 V at ff_cold and 1.22 V at tt.
+
+LO return loss short of its aim
+-------------------------------
+
+With c_in at 5.4 pF, four 30 um units, the extracted balun gave a
+small-signal LO return loss of 10.65 dB at ss_hot and 10.75 dB at tt
+(``signoff sim signoff/thuvex.toml match --samples 0`` on commit 1415a74),
+which meets the 10 dB row but not the 11 dB aim at the worst corner. The pin
+clamp of the power-down costs 0.33 dB of it (schematic match runs with and
+without the clamp). Extra units added in parallel to a scratch copy of the
+extracted balun gave 11.23 dB at ss_hot with one more and 11.64 dB with two
+more, and moved the offset, the balun phase and the settling by under 0.1 mV,
+0.1 degrees and 0.06 mV at ff_cold, ss_cold and ss_hot. c_in is now six units,
+8.1 pF, drawn as three rows, and the match bench gives 11.41 dB at ss_hot.
+
+Switch gate above the supply in the first LO period
+---------------------------------------------------
+
+``make crossings`` on commit 5a5391a gives an idle stress of 1.3227 V at
+ff, -20 C and 1.32 V with the slow passives, in the high-linearity range,
+against the stress row's 1.32 V (runs/crossings.txt). A scratch copy of that
+run's deck, printing each terminal group of the stress list, puts the peak on
+gaten against vss at 0.33 ns, in the first LO period, when the LO source
+starts at full amplitude on the operating point. After 8 ns the widest group
+is 1.3098 V. The record before the power-down (commit 1249725) gave 1.32 V
+there; which of the changes since then moved the first period was not
+separated. The four corners of the specification give at most 1.32 V (idle
+at ff_cold, same commit). No fix is built; the crossing stands in
+signoff/pending.

@@ -6,11 +6,17 @@ concrete cases worked through for headroom, range, budgets and run time. A
 second reading of the plan and the specification added C1 and C2. The first
 cut was then read and rerun, and the plan's settling, device-voltage and layout
 parts were reviewed in the same way, which added R7 to R12, and the first
-run of the crossings added R13. Each finding below
+run of the crossings added R13. A third round read and reran the signed-off
+mixer and reviewed the power-down, wake-up, match, drawing and CI plans,
+which added R14 to R19. Each finding below
 gives the failing case, its severity, the fix or the reason for none, and the
 run or test that covers it. Figures quoted for R1 to R6, C1 and C2 are from the
 first cut's schematic netlists in ``signoff run signoff/thuvex.toml``. Figures
-for R7 to R13 are from the extracted cores and name their runs.
+for R7 to R19 are from the extracted cores, unless a row says otherwise, and
+name their runs. The figures of R14 to R18 come from ``signoff sim
+signoff/thuvex.toml match standby wake --samples 0`` on commit 8a8d57b, with
+lo_balun, switch_pair and rf_gm extracted and lo_limiter, bias_tree and
+if_buffer on their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -167,6 +173,75 @@ for R7 to R13 are from the extracted cores and name their runs.
        commit 1249725 gives at most 4.71 mV without mismatch (0.90 mV at ff,
        85 C and 1.08 V) and 10.5 mV worst of the 30 seeds there.
      - offset_systematic and offset_corners, and runs/crossings.txt.
+   * - R14
+     - Tying the iref pin to vss in power-down with vbp pulled to vdd puts the
+       supply across the reference diode and r_iref, about 0.2 to 1 mA.
+     - high
+     - bias_tree opens a 10 um NMOS between the pin and r_iref, pulls vbp to
+       vdd and holds only the pin side at vss. The standby bench's reference
+       sink, a mirror left running, then carries nothing. The standby current
+       is 0.076 uA at tt and 0.14 uA at worst (ss_hot).
+     - standby at every corner, and wake with iref 100 ns before, with and
+       after enable.
+   * - R15
+     - An LO left running in power-down pumps the balun input to about vdd +
+       0.75 V.
+     - high
+     - Power-down is defined with the LO stopped. With the LO left on, a
+       60 um NMOS holds the lo pin near vss, its gate taken from the input
+       node, and the common-source gate is held at the input node's level.
+       The widest device voltage is 1.21 V at tt and 1.148 V and 1.110 V at
+       ss_cold and ss_hot. At ff_cold it is 1.3252 V: the supply there is
+       the row's limit, and the LO left at the pin puts a few mV of ripple on
+       the loads tied to vdd. Three attempts are recorded in
+       doc/design_notes.rst, and the row stands in signoff/pending. ``make
+       standby-long`` (runs/standby_long.txt) runs 500 ns of LO at ff_cold,
+       and the widest voltage over its last 30 ns is no higher than over its
+       first.
+     - standby_ua (LO off) and standby_stress_v (LO on) at every corner,
+       runs/standby_long.txt, and the ff, 85 C, 1.32 V crossing of ``make
+       crossings``.
+   * - R16
+     - The LO port is not matched: 8.4 to 9.1 dB of small-signal return loss.
+     - medium
+     - c_in grows to six 30 um units, 8.1 pF, because the pin clamp of R15
+       costs 0.33 dB. The small-signal return loss is 11.41 dB at worst
+       (ss_hot) and 11.67 dB at tt, and the RF pin's 14.8 dB (ff_cold). The
+       balun phase is 4.33 degrees at ss_hot and the settling 0.12 mV at
+       ss_cold (idle and settle at every corner, same netlists, before the
+       last two c_in units; the extracted scratch runs with them moved the
+       phase and the offset by under 0.1 degrees and 0.1 mV).
+     - lo_return_loss and rf_return_loss at every corner, balun_phase,
+       settle and offset_systematic.
+   * - R17
+     - The CI budget did not close: 177 CPU minutes against 30 minutes on 8
+       cores, with 8 CPU minutes of new benches to come.
+     - medium
+     - Each new bench sets its steps and was timed at tt before it joined CI:
+       standby 39 to 44 s (5 ps steps, within 0.5 mV of 2 ps), wake 14 to 20 s
+       (1 ns steps, within 0.6 ns of 0.5 ns), match 5 s. No corner, seed or
+       row was cut.
+     - The CI time of the landing (README).
+   * - R18
+     - A switch in the 550 ohm vsw divider either lowers vsw where P1dB has
+       0.73 dB of margin or leaks much of the standby budget.
+     - low
+     - The divider opens at its foot, with a 100 um NMOS on enable whose
+       6 ohm is taken out of r_bottom, so vsw rises to vdd in power-down. vsw
+       moves by 0.5 to 1.5 mV over the corners against the design before
+       (scratch operating points, schematic balun). A PMOS on top, as first
+       planned, puts its gate at the inverter's low level, which the LO
+       ripple carried below vss (doc/design_notes.rst).
+     - p1db and if_headroom at ss_cold, standby at the ff, 85 C, 1.32 V
+       crossing.
+   * - R19
+     - Every row of the whole mixer is judged with lo_limiter, if_buffer and
+       bias_tree on their schematics.
+     - high
+     - Not built yet. The three cells and the whole mixer are to be drawn,
+       and the limiter re-trimmed on its extracted netlist.
+     - Listed in signoff/pending (lo_limiter_layout and the drawing of the
+       remaining cells).
 
 The replica cascodes in bias_tree close a local loop around each replica
 finger, which the plan did not have. A step of iref from 0 to 50 uA was run

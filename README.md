@@ -1,6 +1,6 @@
 # Thuvex
 
-Thuvex is an inductorless 2.44 GHz down-conversion mixer IP for the receiver of a wearable health patch, on IHP SG13G2 with sg13_lv MOS at 1.2 V. A common-gate and common-source active balun takes a 0 dBm single-ended LO and matches it to 50 ohm, and a limiting differential pair restores its balance and drives a single-balanced switching pair. A common-source transconductor with a range pin gives a high-gain range and a high-linearity range about 10 dB lower. The IF leaves through NMOS source followers, DC coupled.
+Thuvex is an inductorless 2.44 GHz down-conversion mixer IP for the receiver of a wearable health patch, on IHP SG13G2 with sg13_lv MOS at 1.2 V. A common-gate and common-source active balun takes a 0 dBm single-ended LO and matches it to 50 ohm, and a limiting differential pair restores its balance and drives a single-balanced switching pair. A common-source transconductor with a range pin gives a high-gain range and a high-linearity range about 10 dB lower. The IF leaves through NMOS source followers, DC coupled. The enable pin powers the mixer down to a standby current under 1 uA.
 
 ```
  rf ─┤50Ω├─┤C├─► rf_gm ──tail──► switch_pair ──ifxp, ifxn──► if_buffer ──► ifp, ifn
@@ -12,6 +12,7 @@ Thuvex is an inductorless 2.44 GHz down-conversion mixer IP for the receiver of 
                  │   │           lop │     │ lon
  lo ─┤C├─► lo_balun (common gate + common source) ──► shared switch-gate bias vsw
  iref ──► bias_tree ──► vbn, vbp, vg_a, vg_b (replicas of the transconductor fingers)
+ enable ──► bias_tree, lo_balun, if_buffer (power-down)
 ```
 
 ## Results
@@ -35,6 +36,12 @@ Figures on the extracted cores (lo_balun, switch_pair and rf_gm from their layou
 | Supply power, high-linearity range, LO on | 9.47 mW | | at most 11 mW |
 | SSB noise figure, estimate (stretch) | 15.5 dB | 17.1 dB (ss_hot) | at most 14 dB |
 | LO return loss at the fundamental, 0 dBm drive | 5.3 dB | 5.2 dB (ss_hot) | stated |
+| LO return loss, small signal | 11.67 dB | 11.41 dB (ss_hot) | at least 10 dB, project row |
+| RF return loss, small signal, worse range | 16.03 dB | 14.83 dB (ff_cold) | at least 10 dB, project row |
+| Standby current, LO off | 0.076 uA | 0.142 uA (ss_hot) | at most 1 uA, project row |
+| Widest device voltage in power-down, LO left on | 1.207 V | 1.325 V (ff_cold), listed in signoff/pending | 1.32 V, project row |
+| Wake-up time, worst of three orders | 52.6 ns | 63.8 ns (ss_cold) | at most 1 us, project row |
+| Overshoot of vg_a and vg_b after wake-up | 0.09 % | 0.15 % (ff_cold) | at most 10 %, project row |
 | Model against transistors, zero-IF gain, worse range | 0.13 dB | 0.34 dB (ff_cold) | at most 1 dB |
 
 The offset's sample standard deviation over the 30 seeds is 4.4 to 5.6 mV per range, and the worst sample is 10.0 mV at ss_hot and 10.1 mV at ff_cold. The extracted mirror-pair capacitances of lop and lon differ by at most 0.04 fF. The zero-IF gain takes the RF-off run's pin phasor off the RF pin, so that the LO leakage there is not counted as RF.
@@ -43,7 +50,7 @@ The model row comes from the same run (fit on the extracted cores, model minus t
 
 The 2 MHz IF run (`make if2mhz`, RF 2.44 GHz against LO 2.438 GHz at tt, extracted cores) is recorded in runs/if2mhz.txt with the command that made it. On commit 1249725 it gives 58.6 mV of differential IF for 9.06 mV at the RF pin, 16.2 dB, the same as at zero IF.
 
-`make crossings` runs the whole mixer's idle, zeroif and compress benches and each core's block bench once at five crossings of the ranges (runs/crossings.txt, commit 1249725, extracted cores with lo_limiter on its schematic). Every row of benches/crossings.toml holds at all five. The offset without mismatch is at most 4.7 mV (ss, -20 C, 1.08 V with bcs passives), and at ff, 85 C and 1.08 V, where it reached 17.2 mV before lo_limiter, it is 0.9 mV. The 30 mismatch seeds there (`signoff sim benches/crossings.toml idle --corner ff_hot_low --samples 30`, extracted) give 10.5 mV at worst, against 35.3 mV before, with a standard deviation of 4.5 to 4.7 mV. The balun's amplitude imbalance, a stretch row at the specification's corners, reaches 0.52 dB at ff, 85 C and 1.08 V, and is listed in signoff/pending. doc/design_notes.rst records the limiter and the attempts before it.
+`make crossings` runs the whole mixer's idle, zeroif and compress benches and each core's block bench once at five crossings of the ranges, and the standby bench also at ff, 85 C and 1.32 V (runs/crossings.txt, commit 5a5391a, extracted cores with lo_limiter, bias_tree and if_buffer on their schematics). The offset without mismatch is at most 4.5 mV (ss, -20 C, 1.08 V with bcs passives), and at ff, 85 C and 1.08 V, where it reached 17.2 mV before lo_limiter, it is 0.9 mV. The 30 mismatch seeds there gave 10.5 mV at worst in the record before the power-down (commit 1249725, `signoff sim benches/crossings.toml idle --corner ff_hot_low --samples 30`). Three rows of benches/crossings.toml miss and are listed in signoff/pending: the stress row at ff, -20 C and 1.32 V with the slow passives (1.3227 V, in the first LO period), the standby current (3.23 uA at ff, 85 C, 1.32 V and 2.71 uA at 1.08 V), and the standby stress at the two 1.32 V crossings (1.3263 V at most), as at ff_cold. The balun's amplitude imbalance, a stretch row at the specification's corners, reaches 0.56 dB at ff, 85 C and 1.08 V in the balun's block bench and is listed there too. doc/design_notes.rst records the limiter and the attempts before it.
 
 Open items, including every unmet row and every part not built yet, are listed in signoff/pending.
 
@@ -55,7 +62,8 @@ Open items, including every unmet row and every part not built yet, are listed i
 | lo | input | LO input, single-ended, 0 dBm nominal, cap_cmim coupled, 50 ohm at small signal |
 | ifp, ifn | output | Differential IF, DC coupled, each leg rated for 1 pF and 10 kohm to vss |
 | hilin | input | Range select, CMOS level: high selects the high-linearity range |
-| iref | input | Bias reference, 50 uA sunk out of the pin by the next level |
+| enable | input | CMOS level: high runs the mixer, low powers it down |
+| iref | input | Bias reference, 50 uA sunk out of the pin by the next level, held at vss when enable is low |
 | vdd, vss | supply | 1.2 V nominal, 1.08 V to 1.32 V |
 
 The IF common mode with the LO on is 0.42 V (high gain) and 0.39 V (high linearity) at tt, 0.19 to 0.25 V at ss_cold, 0.30 to 0.36 V at ss_hot and 0.54 to 0.57 V at ff_cold (idle benches of the run named under Results, mean of ifp and ifn over the read window), because the bleed keeps the load current between 0.15 and 0.3 mA in both ranges.
@@ -84,6 +92,8 @@ and the tests, the same as CI, are:
 | test | all of the above, then `signoff run` on each configuration |
 | block-lo_balun, block-switch_pair, block-rf_gm | the block's own bench at tt on its extracted core |
 | if2mhz | 2 MHz IF run at tt, recorded in runs/if2mhz.txt |
+| wake | wake-up at tt with the LO on, enable and iref raised together, recorded in runs/wake.txt and plotted in doc/wake.png |
+| standby-long | the standby bench at ff_cold with 500 ns of LO left on in power-down, recorded in runs/standby_long.txt |
 | example | netlists benches/example/thuvex_tb.sch, the drawn testbench around the thuvex symbol, and runs it at tt on the schematic cores with a 20 MHz IF |
 | example-netlist | netlists that testbench only, and fails when the thuvex instance or its include is missing |
 | crossings | the whole mixer's and each block's bench at the crossings of the ranges, recorded in runs/crossings.txt |
@@ -111,7 +121,7 @@ ngspice 45 with the kit's OSDI models, OpenVAF, xschem, Magic, netgen, Tcl 8.6 w
 | netlist/ | thuvex.spice, the top level |
 | model/ | thuvex.va, the Verilog-A model of the whole mixer |
 | layout/ | Magic scripts of lo_balun, switch_pair and rf_gm, and marks.tcl, which adds the resistor marker layers to the GDS |
-| benches/ | zeroif, compress, idle, settle and noise decks, the 2 MHz IF deck, the two-tone deck iip3.sp, the gain sweep gain_power.sp, the block benches in blocks/, the model's block benches in model/ with iip3_model.toml, the LO drive deck lo_drive.sp, the drawn testbench in example/, and crossings.toml |
+| benches/ | zeroif, compress, idle, settle and noise decks, the standby, wake and match decks, the LO-on wake deck wake_lo.sp and the header of the long standby run standby_long.sp, the 2 MHz IF deck, the two-tone deck iip3.sp, the gain sweep gain_power.sp, the block benches in blocks/, the model's block benches in model/ with iip3_model.toml, the LO drive deck lo_drive.sp, the drawn testbench in example/, and crossings.toml |
 | tcl/ | measure.tcl (raw file reader and figures), model.tcl and fit.tcl (the model's block fit and comparison), twotone.tcl (two-tone intercept and gain against input power), noise.tcl (noise figure estimate), symmetry.tcl (mirror-pair capacitances), rules.tcl and flatten.tcl (rule measurement), redraw.tcl, plots.tcl (datasheet plots) |
 | tests/ | tcltest suites, their cases and generators, fault patches |
 | signoff/ | locked limits copy, configurations, pending list |
