@@ -86,7 +86,9 @@ Electrical characteristics
 --------------------------
 
 Unless a row says otherwise, the figures come from ``signoff run
-signoff/thuvex.toml`` on commit 1249725 (SIGNOFF PASS), with lo_balun,
+signoff/thuvex.toml`` in ``.ci/run`` on commit 85c5ef0 (SIGNOFF OPEN: every
+row met but the standby stress at ff_cold, which is listed in
+signoff/pending), with lo_balun,
 switch_pair and rf_gm extracted from their layouts and lo_limiter, bias_tree
 and if_buffer on their schematics. Gain is the zero-IF conversion voltage gain from the RF pin to the
 differential IF, RF and LO at 2.44 GHz, from the IF DC at 0 and 90 degrees of
@@ -96,27 +98,30 @@ offset and mismatch rows take 30 fixed seeds.
 ============================================== ======= ======= ======= ====== ================= =============
 Parameter                                      Minimum Typical Maximum Unit   Limit             Worst corner
 ============================================== ======= ======= ======= ====== ================= =============
-Conversion gain, high-gain range               13.98   16.21   17.76   dB     at least 10       ss_hot
-Conversion gain, high-linearity range          4.86    6.22    6.97    dB                       ss_hot
-Gain step between the ranges                   9.12    9.99    10.79   dB     8 to 12           ss_hot
-Input P1dB, high-linearity range (available)   -9.27   -6.57   -6.37   dBm    at least -10      ss_cold
-Balun phase error at 2.44 GHz                  2.69    3.09    4.35    deg    at most 6         ss_hot
-Balun phase error, 30 seeds at tt              2.47            3.70    deg    at most 6
-Balun amplitude imbalance (stretch)            0.04    0.04    0.35    dB     at most 0.5       ff_cold
-IF offset, 30 seeds at tt                      1.10            8.82    mV     at most 30
-IF offset, 30 seeds at every corner            0.63            12.84   mV     at most 30        ss_cold
-Supply power, high-linearity range, LO on              9.47            mW     at most 11 at tt
-Supply power, high-gain range, LO on           7.94    9.97    11.90   mW
-Noise figure, SSB, high gain, estimate         14.37   15.48   17.12   dB     at most 14        ss_hot
+Conversion gain, high-gain range               13.89   16.18   17.72   dB     at least 10       ss_hot
+Conversion gain, high-linearity range          4.80    6.23    6.95    dB                       ss_hot
+Gain step between the ranges                   9.08    9.95    10.77   dB     8 to 12           ss_hot
+Input P1dB, high-linearity range (available)   -9.25   -6.54   -6.43   dBm    at least -10      ss_cold
+Balun phase error at 2.44 GHz                  2.81    3.18    4.33    deg    at most 6         ss_hot
+Balun phase error, 30 seeds at tt              2.70            3.68    deg    at most 6
+Balun amplitude imbalance (stretch)            0.01    0.08    0.41    dB     at most 0.5       ff_cold
+IF offset, 30 seeds at tt                      1.70            16.62   mV     at most 30
+IF offset, 30 seeds at every corner            1.56            18.49   mV     at most 30        ss_hot
+Supply power, high-linearity range, LO on              9.48            mW     at most 11 at tt
+Supply power, high-gain range, LO on           7.95    9.97    11.91   mW
+Noise figure, SSB, high gain, estimate         14.38   15.48   17.15   dB     at most 14        ss_hot
 ============================================== ======= ======= ======= ====== ================= =============
 
 The balun figures are read at the balun's outputs, lop and lon, where the
-limiter loads them. Supply power at the other corners is 7.50 to 11.34 mW in
+limiter loads them. Supply power at the other corners is 7.50 to 11.35 mW in
 the high-linearity range, the highest at ff_cold. The limiter takes 2.4 mW
-at tt: the signoff run on commit 0fef087, before it, gave 7.05 mW there. The offset's sample standard deviation over the 30 seeds is 4.4 to
-5.6 mV per range, with the worst sample 10.04 mV at ss_hot, 12.84 mV at
-ss_cold and 10.13 mV at ff_cold (a scratch reading of the run's idle
-figures). Without mismatch the offset is at most 3.1 mV at the four corners
+at tt: the signoff run on commit 0fef087, before it, gave 7.05 mW there. The offset's sample standard deviation over the 30 seeds is 6.4 to
+8.1 mV per range, with the worst sample 18.49 mV at ss_hot, 18.16 mV at
+ss_cold and 17.24 mV at ff_cold (a scratch reading of the run's idle
+figures). Runs of 60 seeds at tt give 5.9 mV before the power-down and
+7.1 mV after it, and the 30 seeds before gave 4.4 to 5.6 mV
+(doc/design_notes.rst, IF offset spread over the seeds). Without mismatch the
+offset is at most 3.5 mV at the four corners
 and at most 4.5 mV at the five crossings of ``make crossings``
 (runs/crossings.txt, commit 5a5391a, extracted cores). There every row of
 benches/crossings.toml holds but three, which are listed in
@@ -124,8 +129,9 @@ signoff/pending: the stress row at ff, -20 C and 1.32 V with the slow
 passives, 1.3227 V in the first LO period and 1.31 V after it, the standby
 current at ff and 85 C, and the standby stress at the two 1.32 V crossings
 (see Power-down). The worst of 30 seeds at ff,
-85 C and 1.08 V was 10.5 mV in the record before the power-down (commit
-1249725). The balun's imbalance reaches 0.56 dB at that crossing in the
+85 C and 1.08 V is 16.3 mV, with a standard deviation of 6.3 to 6.5 mV
+(``signoff sim benches/crossings.toml idle --corner ff_hot_low --samples
+30`` on commit 0b5d571, scratch reading of its figures). The balun's imbalance reaches 0.56 dB at that crossing in the
 balun's block bench (0.47 dB in the idle bench), over the stretch goal's
 0.5 dB, which the specification sets at its four corners; it is listed in
 signoff/pending.
@@ -138,7 +144,7 @@ misses the specification's stretch goal of 14 dB.
 Linearity
 ~~~~~~~~~
 
-``make iip3`` (runs/iip3.txt, commit 1249725) runs two equal tones at 2.47 and 2.48 GHz
+``make iip3`` (runs/iip3.txt, commit f0cf300) runs two equal tones at 2.47 and 2.48 GHz
 against the 2.44 GHz LO on the transistors at tt with the extracted cores.
 The IF tones fall at 30 and 40 MHz and the third-order products at 20 and
 50 MHz, all inside the IF bandwidth, and each level is read over 100 ns, one
@@ -148,15 +154,15 @@ fitted through four levels 3 dB apart.
 =================== ============ ============= ========= ========== ============
 Range               Tones (dBm)  IIP3          OIP3      Slope 1    Slope 3
 =================== ============ ============= ========= ========== ============
-High gain           -40 to -31   -4.2 dBm      +0.9 dBV  1.00       2.91
-High linearity      -30 to -21   +3.0 dBm      -1.5 dBV  0.99       3.06
+High gain           -40 to -31   -4.5 dBm      +0.6 dBV  1.00       2.65
+High linearity      -30 to -21   +2.8 dBm      -1.7 dBV  0.99       3.00
 =================== ============ ============= ========= ========== ============
 
 OIP3 is given as the differential IF amplitude. ``make gain-power``
-(runs/gain_power.txt, commit 1249725) steps the RF from -40 to 0 dBm in the
-zero-IF method on the same netlists and gives an input P1dB of -13.9 dBm in
-the high-gain range and -6.5 dBm in the high-linearity range (-6.57 dBm in
-the signoff run's compress bench). The gain at -40 dBm is 16.2 dB and 6.2 dB.
+(runs/gain_power.txt, commit f0cf300) steps the RF from -40 to 0 dBm in the
+zero-IF method on the same netlists and gives an input P1dB of -14.1 dBm in
+the high-gain range and -6.8 dBm in the high-linearity range (-6.54 dBm in
+the signoff run's compress bench). The gain at -40 dBm is 16.2 dB and 6.3 dB.
 
 .. image:: gain_power.png
 
@@ -167,13 +173,13 @@ IF output
 
 The outputs sit at a common mode set by the switch-drain level less one
 follower gate-source voltage. With the LO on it is 0.42 V (high gain) and
-0.39 V (high linearity) at tt, 0.30 to 0.35 V at ss_hot, 0.19 to 0.24 V at
-ss_cold and 0.54 to 0.57 V at ff_cold (idle benches of the run named above,
-mean of ifp and ifn). A next stage must accept 0.19 to 0.57 V of input common
-mode. The IF pole of the switch-drain loads is 155 MHz at tt (the model
+0.38 V (high linearity) at tt, 0.29 to 0.35 V at ss_hot, 0.19 to 0.24 V at
+ss_cold and 0.53 to 0.56 V at ff_cold (idle benches of the run named above,
+mean of ifp and ifn from 16 to 22 ns). A next stage must accept 0.19 to
+0.56 V of input common mode. The IF pole of the switch-drain loads is 155 MHz at tt (the model
 bench's ac run of the extracted switch_pair in the run named above, 4.09
 kohm differential and 251 fF). The lowest switch-drain level at the
-high-linearity P1dB is 0.58 V at ss_cold,
+high-linearity P1dB is 0.57 V at ss_cold,
 which keeps the follower sinks saturated.
 
 Input match
@@ -185,13 +191,13 @@ Parameter                       tt       ss_hot   ss_cold  ff_cold  Unit   Limit
 LO return loss, small signal    11.67    11.41    11.85    11.89    dB     at least 10
 RF return loss, high gain       16.03    15.09    16.40    14.83    dB     at least 10
 RF return loss, high linearity  19.36    17.46    20.54    17.43    dB     at least 10
-LO return loss, 0 dBm drive     @CI_LORL_TT@     @CI_LORL_SH@     @CI_LORL_SC@     @CI_LORL_FC@     dB     stated
+LO return loss, 0 dBm drive     6.16     5.92     5.95     6.65     dB     stated
 =============================== ======== ======== ======== ======== ====== ===========
 
 The small-signal rows come from the match bench, an .ac run at 2.44 GHz
-with 50 ohm ports at the operating point with the LO off, in ``signoff sim
-signoff/thuvex.toml match --samples 0`` on commit 8a8d57b (extracted
-lo_balun, switch_pair and rf_gm). The LO pin is the common-gate input of the
+with 50 ohm ports at the operating point with the LO off, in the signoff
+run named at the head of this section (extracted lo_balun, switch_pair and
+rf_gm). The LO pin is the common-gate input of the
 balun, whose 1/gm sets the real part near 50 ohm, behind 8.1 pF of c_in. The
 RF pin is the 50 ohm rppd termination in parallel with the coupling
 capacitor and the transconductor's gates. The last row is the fundamental at
@@ -203,16 +209,16 @@ holds over the LO range below.
 LO drive
 ~~~~~~~~
 
-``make lo-drive`` (runs/lo_drive.txt, commit 1249725) runs the zero-IF
+``make lo-drive`` (runs/lo_drive.txt, commit 85c5ef0) runs the zero-IF
 bench at tt on the extracted cores for four LO levels. The limiter holds the
 switch-gate swing, so the gain moves by 0.2 dB at most over the range.
 
 ================ ========= ========= ========= ========= ======
 LO available     -6        -3        0         +3        dBm
 ================ ========= ========= ========= ========= ======
-High-gain gain   16.01     16.15     16.21     16.21     dB
-High-linearity   6.09      6.19      6.22      6.20      dB
-Gain step        9.92      9.96      9.99      10.01     dB
+High-gain gain   15.99     16.12     16.18     16.18     dB
+High-linearity   6.10      6.20      6.23      6.20      dB
+Gain step        9.89      9.92      9.95      9.97      dB
 ================ ========= ========= ========= ========= ======
 
 Power-down
@@ -241,9 +247,9 @@ Wake-up time, every bias node within 1 %         52.6     60.9     63.8     43.2
 Overshoot of vg_a and vg_b after wake-up         0.09     0.06     0.07     0.15     %      at most 10
 ================================================ ======== ======== ======== ======== ====== ===========
 
-The rows come from ``signoff sim signoff/thuvex.toml standby wake --samples
-0`` on commit 8a8d57b (extracted lo_balun, switch_pair and rf_gm, the other
-cells on their schematics). The standby bench starts in power-down, reads the
+The rows come from the signoff run named under Electrical characteristics
+(extracted lo_balun, switch_pair and rf_gm, the other cells on their
+schematics). The standby bench starts in power-down, reads the
 supply current plus any current into the iref pin over 20 to 30 ns with the
 LO off, then runs the LO at 0 dBm for 30 ns. Its reference is a 50 uA mirror
 that stays on. The widest device voltage at ff_cold, 1.325 V, misses the
@@ -283,13 +289,13 @@ Characteristics over corners
 The three plots are drawn by ``make plots`` (tcl/plots.tcl) from the
 values.csv of the signoff run named above. The same command draws the two
 linearity plots from runs/gain_power.txt and runs/iip3.txt, and the pictures
-of the cores from the flat copies that ``make check-rules`` writes of the
-layouts of commit 1249725.
+of the cores from the flat copies that ``make check-rules`` writes of their
+layouts, each drawn in the commit that last changed its layout script.
 
 Behavioural model
 -----------------
 
-model/thuvex.va is a Verilog-A model of the whole mixer with the same eight
+model/thuvex.va is a Verilog-A model of the whole mixer with the same nine
 ports, compiled by ``make model`` with OpenVAF into build/model/thuvex.osdi.
 It holds:
 
@@ -301,7 +307,12 @@ It holds:
 - the differential switch-drain load rload with its IF pole capacitance
   cload,
 - the followers as an open-circuit differential gain av with the output
-  common mode vocm per range and an output resistance rout.
+  common mode vocm per range and an output resistance rout,
+- the supply current idd and the reference pin as a resistance riref to vdd,
+- the enable pin, which with enable low takes away the transconductance and
+  the switching, opens the followers so that the outputs follow their load,
+  draws the standby current istandby (76 nA, the tt figure) from vdd and
+  holds the iref pin at vss through rpin.
 
 The range pin blends the two parameter sets around vdd/2. The parameters
 are fitted at each corner by ``tclsh tcl/model.tcl fit HEADER NETLIST DIR``
@@ -324,22 +335,22 @@ difference to 1 dB. The signoff run named above gives:
 ========= ============ ============ ============ ============
 Corner    High gain    High lin.    Error (hg)   Error (hl)
 ========= ============ ============ ============ ============
-tt        16.21        6.22         +0.04        -0.13
-ss_hot    13.98        4.86         -0.02        +0.01
-ss_cold   17.76        6.97         +0.29        +0.17
-ff_cold   16.19        6.41         -0.18        -0.34
+tt        16.18        6.23         +0.26        +0.05
+ss_hot    13.89        4.80         +0.14        +0.11
+ss_cold   17.72        6.95         +0.46        +0.35
+ff_cold   16.21        6.46         +0.05        -0.16
 ========= ============ ============ ============ ============
 
 The gains are the transistors' (extracted cores), the errors are the model
-less the transistors. The largest error, -0.34 dB at ff_cold in the
-high-linearity range, is within the 1 dB of model_agreement. The model has no
+less the transistors. The largest error, +0.46 dB at ss_cold in the
+high-gain range, is within the 1 dB of model_agreement. The model has no
 lo_limiter of its own: its switching function is fitted from the switching
 bench, which drives the switch gates through the limiter as the mixer does.
 
-``make iip3-model`` (runs/iip3_model.txt, commit 1249725) runs the two-tone
-bench on the model at each corner. The model's intercept is 2.6 dB (high
-gain) and 2.0 dB (high linearity) above the transistors at tt (-1.7 and
-+5.0 dBm), because its
+``make iip3-model`` (runs/iip3_model.txt, commit f0cf300) runs the two-tone
+bench on the model at each corner. The model's intercept is 2.0 dB (high
+gain) and 1.8 dB (high linearity) above the transistors at tt (-2.5 and
++4.6 dBm), because its
 cubic is the transconductor's alone and the switches and followers add
 third-order products of their own. Use the transistor figures above for
 linearity, and the model for gain, range, IF pole and compression of the
@@ -353,5 +364,5 @@ netlist/thuvex.spice, which needs the six leaf netlists (build/xschem/ or
 the extracted cores). benches/example/thuvex_tb.sch is a testbench built on
 it, with 50 ohm RF and LO sources, the reference, the range pin and the next
 stage. ``make example`` runs it at tt with a 20 MHz IF on the schematic cores,
-and a run on the sources of commit 1249725 gave 62.7 mV of differential IF
-for 9.12 mV at the RF pin (16.7 dB).
+and a run on the sources of commit 0b5d571 gave 62.8 mV of differential IF
+for 9.12 mV at the RF pin (16.8 dB).

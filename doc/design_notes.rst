@@ -804,3 +804,24 @@ there; which of the changes since then moved the first period was not
 separated. The four corners of the specification give at most 1.32 V (idle
 at ff_cold, same commit). No fix is built; the crossing stands in
 signoff/pending.
+
+IF offset spread over the seeds
+-------------------------------
+
+The signoff run in ``.ci/run`` on commit 85c5ef0 gives a worst IF offset of
+16.6 mV over the 30 seeds at tt and 18.5 mV at ss_hot, against 8.8 mV and
+12.8 mV in the run on commit 1249725, and a sample standard deviation of 6.4
+to 8.1 mV per range against 4.4 to 5.6 mV. The power-down adds devices to
+the netlist, so each fixed seed now draws a different set of mismatches.
+Scratch runs of ``signoff sim signoff/thuvex.toml idle --corner tt`` with 60
+seeds give a standard deviation of 5.9 mV on commit b0b54ac, before the
+power-down (4.9 mV over seeds 1 to 30, 6.6 mV over 31 to 60), and 7.1 mV on
+commit 1415a74, with the balun's power-down. Scratch copies of the tt run
+with a gate offset of one sigma on each MOS device of lo_balun, lo_limiter
+and switch_pair move the offset by under 0.05 mV for any balun device, the
+power-down devices included, by 0.23 mV for the limiter's input pair and by
+3.4 mV for either switch, the same as on commit b0b54ac; 1 % on the
+switch-pair and limiter load resistors moves it by 1.1 and 1.4 mV. The
+spread is set by the switches and the loads, as before, and the change in
+the 30-seed figures is mostly the draw of the seeds. No device is changed;
+the offset rows keep 11 mV of margin at the worst corner.
