@@ -48,6 +48,19 @@ proc place {device name x y params} {
     select clear
 }
 
+# strips of a 5 um finger nmos placed at x: sources, the even strips, on
+# metal1 from y1 to y2, and drains, the odd strips, up through via2 at y
+proc straps {x fingers y1 y2 y} {
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set strip [expr {$x + 0.15 + $i * 0.51}]
+        if {$i % 2} {
+            via [list {via2 0.1}] $strip $y
+        } else {
+            rect metal1 [expr {$strip - 0.13}] $y1 [expr {$strip + 0.13}] $y2
+        }
+    }
+}
+
 set left -61.0
 set right 61.0
 set top 201.4
@@ -127,14 +140,7 @@ rect metal3 5.4 [expr {$clamp_y + 0.75}] 5.8 27.2
 set half_fingers 10
 foreach {name x} {m_divider_left -11.4 m_divider_right 6.0} {
     place sg13_lv_nmos $name $x 26.0 [list w 5 l 0.13 nf $half_fingers guard 0 topc 1 botc 0 conn_gates 1]
-    for {set i 0} {$i <= $half_fingers} {incr i} {
-        set strip [expr {$x + 0.15 + $i * 0.51}]
-        if {$i % 2} {
-            via [list {via2 0.1}] $strip 27.0
-        } else {
-            rect metal1 [expr {$strip - 0.13}] 24.9 [expr {$strip + 0.13}] 26.3
-        }
-    }
+    straps $x $half_fingers 24.9 26.3 27.0
     rect metal2 [expr {$x + 0.15}] 31.255 [expr {$x + 5.25}] 31.545
     set gate [expr {$x + 2.7}]
     via [list {via2 0.1}] $gate 31.4
@@ -300,14 +306,7 @@ rect metal3 35.3 41.6 54.88 42.0
 
 # replica switch, sources down to the tie row, gate on enable
 place sg13_lv_nmos m_replica_switch 53.0 40.4 {w 5 l 0.13 nf 4 guard 0 topc 1 botc 0 conn_gates 1}
-for {set i 0} {$i <= 4} {incr i} {
-    set x [expr {53.15 + $i * 0.51}]
-    if {$i % 2} {
-        via [list {via2 0.1}] $x 41.8
-    } else {
-        rect metal1 [expr {$x - 0.13}] 39.3 [expr {$x + 0.13}] 40.8
-    }
-}
+straps 53.0 4 39.3 40.8 41.8
 via {via2 via3} 51.2 45.8
 rect metal2 51.0 45.655 53.6 45.945
 
@@ -393,14 +392,7 @@ tie 4.5 74.4 [expr {$right - 0.6}] 75.0
 # pin clamp: drains on the inner strips, up to lo on TopMetal1
 set pin_fingers 12
 place sg13_lv_nmos m_pin_clamp 6.0 76.0 [list w 5 l 0.13 nf $pin_fingers guard 0 topc 1 botc 0 conn_gates 1]
-for {set i 0} {$i <= $pin_fingers} {incr i} {
-    set x [expr {6.15 + $i * 0.51}]
-    if {$i % 2} {
-        via [list {via2 0.1}] $x 78.5
-    } else {
-        rect metal1 [expr {$x - 0.13}] 74.7 [expr {$x + 0.13}] 76.3
-    }
-}
+straps 6.0 $pin_fingers 74.7 76.3 78.5
 rect metal3 6.46 78.2 11.96 78.8
 rect metal2 6.15 81.255 12.27 81.545
 via {via3 via4 via5} 6.66 78.5
