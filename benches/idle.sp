@@ -42,7 +42,7 @@ foreach range 0 1
   save v(xdut.tail) v(xdut.ifxp) v(xdut.ifxn) v(xdut.xbalun.input) v(xdut.xbalun.cg_drain)
   save v(xdut.xbalun.cs_gate) v(xdut.xbalun.cs_drain) v(xdut.xbalun.cs_source) v(xdut.xbalun.cs_bias)
   save v(xdut.vsw) v(xdut.xbalun.clamp_mid) v(enable) v(xdut.xbalun.clamp_gate) v(xdut.xbalun.cs_replica_source)
-  save v(xdut.xbalun.replica_foot) v(xdut.xbalun.divider_foot)
+  save v(xdut.xbalun.replica_foot) v(xdut.xbalun.divider_foot) v(xdut.xbuf.source_p) v(xdut.xbuf.source_n)
   * 6 ps steps read the offset within 0.4 mV and the phase within 0.03 deg of 2 ps
   tran 1p 22n 0 6p
 
@@ -66,10 +66,12 @@ foreach range 0 1
   let stress = upper(stress, vecmax(spread(v(xdut.xlimit.bias), v(xdut.vbp), v(vdd), v(vdd))))
   let stress = upper(stress, vecmax(spread(v(xdut.ifxn), v(xdut.gatep), v(xdut.tail), v(vss))))
   let stress = upper(stress, vecmax(spread(v(xdut.ifxp), v(xdut.gaten), v(xdut.tail), v(vss))))
-  let stress = upper(stress, vecmax(spread(v(vdd), v(xdut.ifxp), v(ifp), v(vss))))
-  let stress = upper(stress, vecmax(spread(v(vdd), v(xdut.ifxn), v(ifn), v(vss))))
-  let stress = upper(stress, vecmax(spread(v(ifp), v(xdut.vbn), v(vss), v(vss))))
-  let stress = upper(stress, vecmax(spread(v(ifn), v(xdut.vbn), v(vss), v(vss))))
+  let stress = upper(stress, vecmax(spread(v(vdd), v(xdut.ifxp), v(xdut.xbuf.source_p), v(vss))))
+  let stress = upper(stress, vecmax(spread(v(vdd), v(xdut.ifxn), v(xdut.xbuf.source_n), v(vss))))
+  let stress = upper(stress, vecmax(spread(v(xdut.xbuf.source_p), v(xdut.vbn), v(vss), v(vss))))
+  let stress = upper(stress, vecmax(spread(v(xdut.xbuf.source_n), v(xdut.vbn), v(vss), v(vss))))
+  let stress = upper(stress, vecmax(spread(v(xdut.xbuf.source_p), v(enable), v(ifp), v(vss))))
+  let stress = upper(stress, vecmax(spread(v(xdut.xbuf.source_n), v(enable), v(ifn), v(vss))))
   let stress_v = stress
   print stress_v
 

@@ -43,7 +43,7 @@ save v(xdut.xbalun.clamp_gate) v(xdut.xbalun.divider_foot) v(xdut.xbalun.replica
 save v(xdut.xlimit.drain_p) v(xdut.xlimit.drain_n) v(xdut.xlimit.tail) v(xdut.xlimit.bias)
 save v(xdut.xgm.gate_a) v(xdut.xgm.gate_b) v(xdut.xgm.source_a) v(xdut.xgm.source_b)
 save v(xdut.xgm.higain) v(xdut.xgm.gate_bleed)
-save v(xdut.xbuf.follower_drain) v(xdut.xbuf.enable_n)
+save v(xdut.xbuf.source_p) v(xdut.xbuf.source_n)
 save v(xdut.xbias.a_drain) v(xdut.xbias.b_drain) v(xdut.xbias.replica_source) v(xdut.xbias.higain)
 save v(iref) v(xdut.xbias.iref_inner) v(xdut.xbias.disable)
 
@@ -125,13 +125,12 @@ let stress = upper(stress, spread(ifxn, gatep, tail, vss))
 let stress = upper(stress, spread(ifxp, gaten, tail, vss))
 
 * if_buffer
-let stress = upper(stress, spread(v(xdut.xbuf.follower_drain), ifxp, ifp, vss))
-let stress = upper(stress, spread(v(xdut.xbuf.follower_drain), ifxn, ifn, vss))
-let stress = upper(stress, spread(ifp, vbn, vss, vss))
-let stress = upper(stress, spread(ifn, vbn, vss, vss))
-let stress = upper(stress, spread(v(xdut.xbuf.enable_n), enable, vdd, vdd))
-let stress = upper(stress, spread(v(xdut.xbuf.enable_n), enable, vss, vss))
-let stress = upper(stress, spread(v(xdut.xbuf.follower_drain), v(xdut.xbuf.enable_n), vdd, vdd))
+let stress = upper(stress, spread(vdd, ifxp, v(xdut.xbuf.source_p), vss))
+let stress = upper(stress, spread(vdd, ifxn, v(xdut.xbuf.source_n), vss))
+let stress = upper(stress, spread(v(xdut.xbuf.source_p), vbn, vss, vss))
+let stress = upper(stress, spread(v(xdut.xbuf.source_n), vbn, vss, vss))
+let stress = upper(stress, spread(v(xdut.xbuf.source_p), enable, ifp, vss))
+let stress = upper(stress, spread(v(xdut.xbuf.source_n), enable, ifn, vss))
 
 * bias_tree
 let stress = upper(stress, spread(vbp, vbp, vdd, vdd))

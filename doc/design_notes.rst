@@ -825,3 +825,29 @@ switch-pair and limiter load resistors moves it by 1.1 and 1.4 mV. The
 spread is set by the switches and the loads, as before, and the change in
 the 30-seed figures is mostly the draw of the seeds. No device is changed;
 the offset rows keep 11 mV of margin at the worst corner.
+
+Follower header gate in the LO ripple
+-------------------------------------
+
+The first power-down of if_buffer was a PMOS header on the follower drains,
+gated from a local inverter, with 2 pF on the drains. The idle bench's
+device list still took the follower drains at vdd. With the drain node in
+the list, the idle bench at ff_cold gives 1.3213 V against the stress row's
+1.32 V (``signoff sim signoff/thuvex.toml idle --corner ff_cold --samples
+0`` on commit 3f90378 with the list changed): the drains carry LO ripple,
+the header's gate-drain capacitance puts 0.95 mV of it on the inverter's
+output after 8 ns, and that output, held at vss by a 0.5 um NMOS, dips below
+vss while the inverter's gate sits at vdd. A stronger inverter or more
+capacitance only shrinks the dip, and any dip fails at ff_cold, where the
+supply is the row's limit. The header, its inverter and the 2 pF are
+replaced by a series NMOS from each follower's source to its output, gated
+by the enable pin, with the sinks on the followers' sources, so no gate at
+a rail faces a node with LO ripple and the follower drains sit at vdd.
+Scratch compress runs at ss_cold on the schematic if_buffer give a
+high-linearity P1dB of -10.17, -9.78, -9.52 and -9.37 dBm with 20, 40, 80
+and 160 um switches, against -9.25 dBm with the header, because the
+switch's resistance moves with the output; 160 um is built. The idle
+stress at ff_cold is then 1.32 V, and the standby current 0.087 uA at tt
+and 0.167 uA at ss_hot. The enable_inverter fault moves to bias_tree, the
+one cell left with an enable inverter: its reference switch takes the
+inverter's output, and the standby bench reads 723 uA at tt.
