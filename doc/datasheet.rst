@@ -40,7 +40,7 @@ bias replicas in bias_tree. The followers of if_buffer take their sink bias
 from the same tree, which is fed by the reference current at iref. With
 enable low, bias_tree opens the reference and takes every bias to its rail,
 lo_balun opens the vsw divider and clamps the LO pin, and if_buffer opens a
-header in the follower drains.
+series switch between each follower and its output.
 
 lo_balun, switch_pair and rf_gm are drawn in Magic (doc/layout_lo_balun.png,
 doc/layout_switch_pair.png, doc/layout_rf_gm.png). lo_limiter, bias_tree and
@@ -123,18 +123,17 @@ figures). Runs of 60 seeds at tt give 5.9 mV before the power-down and
 (doc/design_notes.rst, IF offset spread over the seeds). Without mismatch the
 offset is at most 3.5 mV at the four corners
 and at most 4.5 mV at the five crossings of ``make crossings``
-(runs/crossings.txt, commit 5a5391a, extracted cores). There every row of
+(runs/crossings.txt, commit a360a6a, extracted cores). There every row of
 benches/crossings.toml holds but three, which are listed in
 signoff/pending: the stress row at ff, -20 C and 1.32 V with the slow
-passives, 1.3227 V in the first LO period and 1.31 V after it, the standby
+passives, 1.3225 V in the first LO period and 1.31 V after it, the standby
 current at ff and 85 C, and the standby stress at the two 1.32 V crossings
 (see Power-down). The worst of 30 seeds at ff,
-85 C and 1.08 V is 16.3 mV, with a standard deviation of 6.3 to 6.5 mV
+85 C and 1.08 V is 14.2 mV, with a standard deviation of 6.6 to 6.8 mV
 (``signoff sim benches/crossings.toml idle --corner ff_hot_low --samples
-30`` on commit 0b5d571, scratch reading of its figures). The balun's imbalance reaches 0.56 dB at that crossing in the
+30`` on commit dd8ded4, scratch reading of its figures). The balun's imbalance reaches 0.56 dB at that crossing in the
 balun's block bench (0.47 dB in the idle bench), over the stretch goal's
-0.5 dB, which the specification sets at its four corners; it is listed in
-signoff/pending.
+0.5 dB, which the specification sets at its four corners only.
 
 The noise figure row is a stretch goal of the specification, like the
 imbalance row. It is an estimate from two .noise runs with the LO held at
@@ -144,7 +143,7 @@ misses the specification's stretch goal of 14 dB.
 Linearity
 ~~~~~~~~~
 
-``make iip3`` (runs/iip3.txt, commit f0cf300) runs two equal tones at 2.47 and 2.48 GHz
+``make iip3`` (runs/iip3.txt, commit a360a6a) runs two equal tones at 2.47 and 2.48 GHz
 against the 2.44 GHz LO on the transistors at tt with the extracted cores.
 The IF tones fall at 30 and 40 MHz and the third-order products at 20 and
 50 MHz, all inside the IF bandwidth, and each level is read over 100 ns, one
@@ -154,15 +153,15 @@ fitted through four levels 3 dB apart.
 =================== ============ ============= ========= ========== ============
 Range               Tones (dBm)  IIP3          OIP3      Slope 1    Slope 3
 =================== ============ ============= ========= ========== ============
-High gain           -40 to -31   -4.5 dBm      +0.6 dBV  1.00       2.65
-High linearity      -30 to -21   +2.8 dBm      -1.7 dBV  0.99       3.00
+High gain           -40 to -31   -5.2 dBm      0.0 dBV   0.99       2.72
+High linearity      -30 to -21   +2.8 dBm      -1.7 dBV  0.99       3.12
 =================== ============ ============= ========= ========== ============
 
 OIP3 is given as the differential IF amplitude. ``make gain-power``
-(runs/gain_power.txt, commit f0cf300) steps the RF from -40 to 0 dBm in the
-zero-IF method on the same netlists and gives an input P1dB of -14.1 dBm in
-the high-gain range and -6.8 dBm in the high-linearity range (-6.54 dBm in
-the signoff run's compress bench). The gain at -40 dBm is 16.2 dB and 6.3 dB.
+(runs/gain_power.txt, commit a360a6a) steps the RF from -40 to 0 dBm in the
+zero-IF method on the same netlists and gives an input P1dB of -14.5 dBm in
+the high-gain range and -6.9 dBm in the high-linearity range (-6.54 dBm in
+the signoff run's compress bench). The gain at -40 dBm is 16.2 dB and 6.2 dB.
 
 .. image:: gain_power.png
 
@@ -209,16 +208,16 @@ holds over the LO range below.
 LO drive
 ~~~~~~~~
 
-``make lo-drive`` (runs/lo_drive.txt, commit 85c5ef0) runs the zero-IF
+``make lo-drive`` (runs/lo_drive.txt, commit a360a6a) runs the zero-IF
 bench at tt on the extracted cores for four LO levels. The limiter holds the
 switch-gate swing, so the gain moves by 0.2 dB at most over the range.
 
 ================ ========= ========= ========= ========= ======
 LO available     -6        -3        0         +3        dBm
 ================ ========= ========= ========= ========= ======
-High-gain gain   15.99     16.12     16.18     16.18     dB
-High-linearity   6.10      6.20      6.23      6.20      dB
-Gain step        9.89      9.92      9.95      9.97      dB
+High-gain gain   16.00     16.13     16.19     16.17     dB
+High-linearity   6.11      6.20      6.22      6.20      dB
+Gain step        9.90      9.93      9.96      9.97      dB
 ================ ========= ========= ========= ========= ======
 
 Power-down
@@ -228,8 +227,8 @@ With enable low every current of the mixer stops. bias_tree opens a switch
 between the iref pin and its reference diode, holds the pin at vss and takes
 vbp to vdd and vbn, vg_a and vg_b to vss, so every mirror, sink and bleed is
 off. lo_balun opens its vsw divider at the foot, so vsw rises to vdd, and
-if_buffer opens a header in the follower drains, so ifp and ifn fall to vss
-through the next stage. A reference sink that keeps running at the level
+if_buffer opens the series switches between the followers and the outputs,
+so ifp and ifn fall to vss through the next stage. A reference sink that keeps running at the level
 above carries nothing, because the pin is held at vss.
 
 The level above stops the LO before it lowers enable, and raises enable
@@ -258,9 +257,11 @@ LO left at the pin puts a few mV of ripple on the balun loads above it. The
 row is listed in signoff/pending. ``make standby-long`` (runs/standby_long.txt)
 runs 500 ns of LO at ff_cold, and the widest voltage over its last 30 ns is
 no higher than over its first 30 ns. At ff, 85 C and 1.32 V, outside the
-characterised corners, the standby current is 3.23 uA, and 2.71 uA at ff,
-85 C and 1.08 V (``make crossings``, runs/crossings.txt, commit 5a5391a),
-mostly subthreshold leakage of the balun's sinks.
+characterised corners, the standby current is 4.07 uA, and 3.47 uA at ff,
+85 C and 1.08 V (``make crossings``, runs/crossings.txt, commit a360a6a).
+It is subthreshold leakage: scratch runs with each cell on its own supply put
+2.2 uA of the 3.23 uA of the record before the output switches (commit
+5a5391a) in lo_balun, and the switches add 0.84 uA between the two records.
 
 The wake bench starts in power-down with the LO off and raises enable and
 iref with 1 ns edges in three orders: together, iref 100 ns early and iref
@@ -347,10 +348,10 @@ high-gain range, is within the 1 dB of model_agreement. The model has no
 lo_limiter of its own: its switching function is fitted from the switching
 bench, which drives the switch gates through the limiter as the mixer does.
 
-``make iip3-model`` (runs/iip3_model.txt, commit f0cf300) runs the two-tone
-bench on the model at each corner. The model's intercept is 2.0 dB (high
-gain) and 1.8 dB (high linearity) above the transistors at tt (-2.5 and
-+4.6 dBm), because its
+``make iip3-model`` (runs/iip3_model.txt, commit a360a6a) runs the two-tone
+bench on the model at each corner. The model's intercept is 2.6 dB (high
+gain) and 1.8 dB (high linearity) above the transistors at tt (-2.6 and
++4.7 dBm), because its
 cubic is the transconductor's alone and the switches and followers add
 third-order products of their own. Use the transistor figures above for
 linearity, and the model for gain, range, IF pole and compression of the
@@ -364,5 +365,5 @@ netlist/thuvex.spice, which needs the six leaf netlists (build/xschem/ or
 the extracted cores). benches/example/thuvex_tb.sch is a testbench built on
 it, with 50 ohm RF and LO sources, the reference, the range pin and the next
 stage. ``make example`` runs it at tt with a 20 MHz IF on the schematic cores,
-and a run on the sources of commit 0b5d571 gave 62.8 mV of differential IF
-for 9.12 mV at the RF pin (16.8 dB).
+and a run on the sources of commit dd8ded4 gave 62.7 mV of differential IF
+for 9.12 mV at the RF pin (16.7 dB).

@@ -799,9 +799,11 @@ against the stress row's 1.32 V (runs/crossings.txt). A scratch copy of that
 run's deck, printing each terminal group of the stress list, puts the peak on
 gaten against vss at 0.33 ns, in the first LO period, when the LO source
 starts at full amplitude on the operating point. After 8 ns the widest group
-is 1.3098 V. The record before the power-down (commit 1249725) gave 1.32 V
-there; which of the changes since then moved the first period was not
-separated. The four corners of the specification give at most 1.32 V (idle
+is 1.3098 V. The record before the power-down (commit 1249725), with the
+vsw clamp of the switch gates at that crossing (above), gave 1.32 V there;
+which of the changes since then moved the first period was not separated,
+and the record on commit a360a6a, after the output switches of if_buffer,
+gives 1.3225 V. The four corners of the specification give at most 1.32 V (idle
 at ff_cold, same commit). No fix is built; the crossing stands in
 signoff/pending.
 

@@ -46,11 +46,11 @@ Figures on the extracted cores (lo_balun, switch_pair and rf_gm from their layou
 
 The offset's sample standard deviation over the 30 seeds is 6.4 to 8.1 mV per range, and the worst sample is 18.5 mV at ss_hot, 18.2 mV at ss_cold and 17.2 mV at ff_cold (a scratch reading of the run's idle figures); doc/design_notes.rst says why it is wider than the 4.4 to 5.6 mV of the runs before the power-down. The extracted mirror-pair capacitances of lop and lon differ by at most 0.04 fF. The zero-IF gain takes the RF-off run's pin phasor off the RF pin, so that the LO leakage there is not counted as RF.
 
-The model row comes from the same run (fit on the extracted cores, model minus transistors, +0.05 to +0.46 dB in the high-gain range and -0.16 to +0.35 dB in the high-linearity range). The two-tone IIP3 at tt on the extracted cores is -4.5 dBm (high gain) and +2.8 dBm (high linearity) per tone (runs/iip3.txt, commit f0cf300), and the gain holds within 0.2 dB for an LO from -6 to +3 dBm (runs/lo_drive.txt, commit 85c5ef0). doc/datasheet.rst gives every figure with its run.
+The model row comes from the same run (fit on the extracted cores, model minus transistors, +0.05 to +0.46 dB in the high-gain range and -0.16 to +0.35 dB in the high-linearity range). The two-tone IIP3 at tt on the extracted cores is -5.2 dBm (high gain) and +2.8 dBm (high linearity) per tone (runs/iip3.txt), and the gain holds within 0.2 dB for an LO from -6 to +3 dBm (runs/lo_drive.txt), both recorded on commit a360a6a. doc/datasheet.rst gives every figure with its run.
 
-The 2 MHz IF run (`make if2mhz`, RF 2.44 GHz against LO 2.438 GHz at tt, extracted cores) is recorded in runs/if2mhz.txt with the command that made it. On commit f0cf300 it gives 58.5 mV of differential IF for 9.06 mV at the RF pin, 16.2 dB, the same as at zero IF.
+The 2 MHz IF run (`make if2mhz`, RF 2.44 GHz against LO 2.438 GHz at tt, extracted cores) is recorded in runs/if2mhz.txt with the command that made it. On commit a360a6a it gives 58.5 mV of differential IF for 9.06 mV at the RF pin, 16.2 dB, the same as at zero IF.
 
-`make crossings` runs the whole mixer's idle, zeroif and compress benches and each core's block bench once at five crossings of the ranges, and the standby bench also at ff, 85 C and 1.32 V (runs/crossings.txt, commit 5a5391a, extracted cores with lo_limiter, bias_tree and if_buffer on their schematics). The offset without mismatch is at most 4.5 mV (ss, -20 C, 1.08 V with bcs passives), and at ff, 85 C and 1.08 V, where it reached 17.2 mV before lo_limiter, it is 0.9 mV. The 30 mismatch seeds there give 16.3 mV at worst (`signoff sim benches/crossings.toml idle --corner ff_hot_low --samples 30` on commit 0b5d571). Three rows of benches/crossings.toml miss and are listed in signoff/pending: the stress row at ff, -20 C and 1.32 V with the slow passives (1.3227 V, in the first LO period), the standby current (3.23 uA at ff, 85 C, 1.32 V and 2.71 uA at 1.08 V), and the standby stress at the two 1.32 V crossings (1.3263 V at most), as at ff_cold. The balun's amplitude imbalance, a stretch row at the specification's corners, reaches 0.56 dB at ff, 85 C and 1.08 V in the balun's block bench and is listed there too. doc/design_notes.rst records the limiter and the attempts before it.
+`make crossings` runs the whole mixer's idle, zeroif and compress benches and each core's block bench once at five crossings of the ranges, and the standby bench also at ff, 85 C and 1.32 V (runs/crossings.txt, commit a360a6a, extracted cores with lo_limiter, bias_tree and if_buffer on their schematics). The offset without mismatch is at most 4.5 mV (ss, -20 C, 1.08 V with bcs passives), and at ff, 85 C and 1.08 V, where it reached 17.2 mV before lo_limiter, it is 0.9 mV. The 30 mismatch seeds there give 14.2 mV at worst (`signoff sim benches/crossings.toml idle --corner ff_hot_low --samples 30` on commit dd8ded4). Three rows of benches/crossings.toml miss and are listed in signoff/pending: the stress row at ff, -20 C and 1.32 V with the slow passives (1.3225 V, in the first LO period), the standby current (4.07 uA at ff, 85 C, 1.32 V and 3.47 uA at 1.08 V), and the standby stress at the two 1.32 V crossings (1.3263 V at most), as at ff_cold. The balun's amplitude imbalance, a stretch row at the specification's corners only, reaches 0.56 dB at ff, 85 C and 1.08 V in the balun's block bench. doc/design_notes.rst records the limiter and the attempts before it.
 
 Open items, including every unmet row and every part not built yet, are listed in signoff/pending.
 
