@@ -86,7 +86,7 @@ Electrical characteristics
 --------------------------
 
 Unless a row says otherwise, the figures come from ``signoff run
-signoff/thuvex.toml`` in ``.ci/run`` on commit 85c5ef0 (SIGNOFF OPEN: every
+signoff/thuvex.toml`` in ``.ci/run`` on commit f232f94 (SIGNOFF OPEN: every
 row met but the standby stress at ff_cold, which is listed in
 signoff/pending), with lo_balun,
 switch_pair and rf_gm extracted from their layouts and lo_limiter, bias_tree
@@ -98,26 +98,26 @@ offset and mismatch rows take 30 fixed seeds.
 ============================================== ======= ======= ======= ====== ================= =============
 Parameter                                      Minimum Typical Maximum Unit   Limit             Worst corner
 ============================================== ======= ======= ======= ====== ================= =============
-Conversion gain, high-gain range               13.89   16.18   17.72   dB     at least 10       ss_hot
-Conversion gain, high-linearity range          4.80    6.23    6.95    dB                       ss_hot
-Gain step between the ranges                   9.08    9.95    10.77   dB     8 to 12           ss_hot
-Input P1dB, high-linearity range (available)   -9.25   -6.54   -6.43   dBm    at least -10      ss_cold
-Balun phase error at 2.44 GHz                  2.81    3.18    4.33    deg    at most 6         ss_hot
+Conversion gain, high-gain range               13.96   16.19   17.75   dB     at least 10       ss_hot
+Conversion gain, high-linearity range          4.87    6.22    6.99    dB                       ss_hot
+Gain step between the ranges                   9.09    9.96    10.76   dB     8 to 12           ss_hot
+Input P1dB, high-linearity range (available)   -9.35   -6.76   -6.72   dBm    at least -10      ss_cold
+Balun phase error at 2.44 GHz                  2.81    3.19    4.33    deg    at most 6         ss_hot
 Balun phase error, 30 seeds at tt              2.70            3.68    deg    at most 6
 Balun amplitude imbalance (stretch)            0.01    0.08    0.41    dB     at most 0.5       ff_cold
-IF offset, 30 seeds at tt                      1.70            16.62   mV     at most 30
-IF offset, 30 seeds at every corner            1.56            18.49   mV     at most 30        ss_hot
+IF offset, 30 seeds at tt                      1.59            14.41   mV     at most 30
+IF offset, 30 seeds at every corner            0.56            17.32   mV     at most 30        ss_cold
 Supply power, high-linearity range, LO on              9.48            mW     at most 11 at tt
-Supply power, high-gain range, LO on           7.95    9.97    11.91   mW
-Noise figure, SSB, high gain, estimate         14.38   15.48   17.15   dB     at most 14        ss_hot
+Supply power, high-gain range, LO on           7.95    9.98    11.91   mW
+Noise figure, SSB, high gain, estimate         14.29   15.37   17.01   dB     at most 14        ss_hot
 ============================================== ======= ======= ======= ====== ================= =============
 
 The balun figures are read at the balun's outputs, lop and lon, where the
-limiter loads them. Supply power at the other corners is 7.50 to 11.35 mW in
+limiter loads them. Supply power at the other corners is 7.50 to 11.36 mW in
 the high-linearity range, the highest at ff_cold. The limiter takes 2.4 mW
-at tt: the signoff run on commit 0fef087, before it, gave 7.05 mW there. The offset's sample standard deviation over the 30 seeds is 6.4 to
-8.1 mV per range, with the worst sample 18.49 mV at ss_hot, 18.16 mV at
-ss_cold and 17.24 mV at ff_cold (a scratch reading of the run's idle
+at tt: the signoff run on commit 0fef087, before it, gave 7.05 mW there. The offset's sample standard deviation over the 30 seeds is 6.5 to
+8.3 mV per range, with the worst sample 17.32 mV at ss_cold, 16.20 mV at
+ss_hot and 14.51 mV at ff_cold (a scratch reading of the run's idle
 figures). Runs of 60 seeds at tt give 5.9 mV before the power-down and
 7.1 mV after it, and the 30 seeds before gave 4.4 to 5.6 mV
 (doc/design_notes.rst, IF offset spread over the seeds). Without mismatch the
@@ -160,7 +160,7 @@ High linearity      -30 to -21   +2.8 dBm      -1.7 dBV  0.99       3.12
 OIP3 is given as the differential IF amplitude. ``make gain-power``
 (runs/gain_power.txt, commit a360a6a) steps the RF from -40 to 0 dBm in the
 zero-IF method on the same netlists and gives an input P1dB of -14.5 dBm in
-the high-gain range and -6.9 dBm in the high-linearity range (-6.54 dBm in
+the high-gain range and -6.9 dBm in the high-linearity range (-6.76 dBm in
 the signoff run's compress bench). The gain at -40 dBm is 16.2 dB and 6.2 dB.
 
 .. image:: gain_power.png
@@ -172,10 +172,10 @@ IF output
 
 The outputs sit at a common mode set by the switch-drain level less one
 follower gate-source voltage. With the LO on it is 0.42 V (high gain) and
-0.38 V (high linearity) at tt, 0.29 to 0.35 V at ss_hot, 0.19 to 0.24 V at
-ss_cold and 0.53 to 0.56 V at ff_cold (idle benches of the run named above,
+0.39 V (high linearity) at tt, 0.30 to 0.36 V at ss_hot, 0.19 to 0.25 V at
+ss_cold and 0.54 to 0.57 V at ff_cold (idle benches of the run named above,
 mean of ifp and ifn from 16 to 22 ns). A next stage must accept 0.19 to
-0.56 V of input common mode. The IF pole of the switch-drain loads is 155 MHz at tt (the model
+0.57 V of input common mode. The IF pole of the switch-drain loads is 155 MHz at tt (the model
 bench's ac run of the extracted switch_pair in the run named above, 4.09
 kohm differential and 251 fF). The lowest switch-drain level at the
 high-linearity P1dB is 0.57 V at ss_cold,
@@ -240,9 +240,9 @@ sees more than 1.21 V at tt.
 ================================================ ======== ======== ======== ======== ====== ===========
 Parameter                                        tt       ss_hot   ss_cold  ff_cold  Unit   Limit
 ================================================ ======== ======== ======== ======== ====== ===========
-Standby current, vdd and iref, LO off            0.076    0.142    0.002    0.128    uA     at most 1
+Standby current, vdd and iref, LO off            0.087    0.167    0.002    0.109    uA     at most 1
 Widest device voltage, LO left on at 0 dBm       1.207    1.110    1.148    1.325    V      at most 1.32
-Wake-up time, every bias node within 1 %         52.6     60.9     63.8     43.2     ns     at most 1000
+Wake-up time, every bias node within 1 %         52.3     61.0     63.7     43.2     ns     at most 1000
 Overshoot of vg_a and vg_b after wake-up         0.09     0.06     0.07     0.15     %      at most 10
 ================================================ ======== ======== ======== ======== ====== ===========
 
@@ -336,14 +336,14 @@ difference to 1 dB. The signoff run named above gives:
 ========= ============ ============ ============ ============
 Corner    High gain    High lin.    Error (hg)   Error (hl)
 ========= ============ ============ ============ ============
-tt        16.18        6.23         +0.26        +0.05
-ss_hot    13.89        4.80         +0.14        +0.11
-ss_cold   17.72        6.95         +0.46        +0.35
-ff_cold   16.21        6.46         +0.05        -0.16
+tt        16.19        6.22         +0.27        +0.06
+ss_hot    13.96        4.87         +0.15        +0.11
+ss_cold   17.75        6.99         +0.48        +0.35
+ff_cold   16.17        6.43         +0.07        -0.15
 ========= ============ ============ ============ ============
 
 The gains are the transistors' (extracted cores), the errors are the model
-less the transistors. The largest error, +0.46 dB at ss_cold in the
+less the transistors. The largest error, +0.48 dB at ss_cold in the
 high-gain range, is within the 1 dB of model_agreement. The model has no
 lo_limiter of its own: its switching function is fitted from the switching
 bench, which drives the switch gates through the limiter as the mixer does.

@@ -14,7 +14,7 @@ run or test that covers it. Figures quoted for R1 to R6, C1 and C2 are from the
 first cut's schematic netlists in ``signoff run signoff/thuvex.toml``. Figures
 for R7 to R19 are from the extracted cores, unless a row says otherwise, and
 name their runs. The figures of R14 to R18 come from ``signoff run
-signoff/thuvex.toml`` in ``.ci/run`` on commit 85c5ef0, with lo_balun,
+signoff/thuvex.toml`` in ``.ci/run`` on commit f232f94, with lo_balun,
 switch_pair and rf_gm extracted and lo_limiter, bias_tree and if_buffer on
 their schematics, unless a row says otherwise.
 
@@ -160,8 +160,8 @@ their schematics, unless a row says otherwise.
        which read the gains within 0.01 dB, the P1dB up to 0.07 dB higher and
        the settling within 0.001 mV of 4 ps (scratch copies of the signoff
        runs at tt and ss_cold or ss_hot, extracted).
-     - ``.ci/run`` on commit 85c5ef0 took 25.1 minutes on 8 cores on a
-       clean clone, 149 CPU minutes (README).
+     - ``.ci/run`` on commit f232f94 took 28.6 minutes on 8 cores on a
+       clean clone, 176 CPU minutes (README).
    * - R13
      - The first ``make crossings`` gave 17.2 mV of offset without mismatch
        at ff, 85 C and 1.08 V, and 35.3 mV worst of 30 seeds there, because
@@ -181,7 +181,7 @@ their schematics, unless a row says otherwise.
      - bias_tree opens a 10 um NMOS between the pin and r_iref, pulls vbp to
        vdd and holds only the pin side at vss. The standby bench's reference
        sink, a mirror left running, then carries nothing. The standby current
-       is 0.076 uA at tt and 0.14 uA at worst (ss_hot).
+       is 0.087 uA at tt and 0.17 uA at worst (ss_hot).
      - standby at every corner, and wake with iref 100 ns before, with and
        after enable.
    * - R15
@@ -208,9 +208,11 @@ their schematics, unless a row says otherwise.
      - c_in grows to six 30 um units, 8.1 pF, because the pin clamp of R15
        costs 0.33 dB. The small-signal return loss is 11.41 dB at worst
        (ss_hot) and 11.67 dB at tt, and the RF pin's 14.8 dB (ff_cold). The
-       balun phase is 4.33 degrees at ss_hot, the settling 0.08 mV and the
-       offset without mismatch 3.45 mV at ss_cold, and the high-linearity
-       P1dB -9.25 dBm at ss_cold, against -9.27 dBm before.
+       balun phase is 4.33 degrees at ss_hot, the settling 0.12 mV and the
+       offset without mismatch 3.46 mV at ss_cold, and the high-linearity
+       P1dB -9.35 dBm at ss_cold, against -9.27 dBm before; the series
+       output switches of if_buffer take 0.12 dB of it (doc/design_notes.rst,
+       follower header gate in the LO ripple).
      - lo_return_loss and rf_return_loss at every corner, balun_phase,
        settle and offset_systematic.
    * - R17
@@ -221,8 +223,8 @@ their schematics, unless a row says otherwise.
        standby 39 to 44 s (5 ps steps, within 0.5 mV of 2 ps), wake 14 to 20 s
        (1 ns steps, within 0.6 ns of 0.5 ns), match 5 s. No corner, seed or
        row was cut.
-     - ``.ci/run`` on commit 85c5ef0 took 25.1 minutes on 8 cores on a
-       clean clone, 149 CPU minutes (README).
+     - ``.ci/run`` on commit f232f94 took 28.6 minutes on 8 cores on a
+       clean clone, 176 CPU minutes (README).
    * - R18
      - A switch in the 550 ohm vsw divider either lowers vsw where P1dB has
        0.73 dB of margin or leaks much of the standby budget.

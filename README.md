@@ -17,36 +17,36 @@ Thuvex is an inductorless 2.44 GHz down-conversion mixer IP for the receiver of 
 
 ## Results
 
-Figures on the extracted cores (lo_balun, switch_pair and rf_gm from their layouts, lo_limiter, bias_tree and if_buffer on their schematics), settled, from `signoff run signoff/thuvex.toml` in `.ci/run` on commit 85c5ef0 (SIGNOFF OPEN: 21 of 22 rows met and 5 of 5 faults caught, with the standby stress at ff_cold listed in signoff/pending). The mismatch rows take 30 fixed seeds. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. The balun figures are read at the balun's outputs (lop, lon), and the gate figures at the switch gates (gatep, gaten).
+Figures on the extracted cores (lo_balun, switch_pair and rf_gm from their layouts, lo_limiter, bias_tree and if_buffer on their schematics), settled, from `signoff run signoff/thuvex.toml` in `.ci/run` on commit f232f94 (SIGNOFF OPEN: 21 of 22 rows met and 5 of 5 faults caught, with the standby stress at ff_cold listed in signoff/pending). The mismatch rows take 30 fixed seeds. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. The balun figures are read at the balun's outputs (lop, lon), and the gate figures at the switch gates (gatep, gaten).
 
 | Figure | tt | Worst corner | Limit |
 |---|---|---|---|
-| Conversion gain, high-gain range | 16.2 dB | 13.9 dB (ss_hot) | at least 10 dB |
-| Conversion gain, high-linearity range | 6.2 dB | 4.8 dB (ss_hot) | |
-| Gain step | 9.9 dB | 9.1 to 10.8 dB | 8 to 12 dB |
-| Input P1dB, high-linearity range | -6.5 dBm | -9.25 dBm (ss_cold) | at least -10 dBm |
+| Conversion gain, high-gain range | 16.2 dB | 14.0 dB (ss_hot) | at least 10 dB |
+| Conversion gain, high-linearity range | 6.2 dB | 4.9 dB (ss_hot) | |
+| Gain step | 10.0 dB | 9.1 to 10.8 dB | 8 to 12 dB |
+| Input P1dB, high-linearity range | -6.8 dBm | -9.35 dBm (ss_cold) | at least -10 dBm |
 | Balun phase error | 3.2 deg | 4.3 deg (ss_hot) | at most 6 deg |
 | Balun phase error, worst of 30 samples | 3.7 deg | | at most 6 deg |
 | Balun amplitude imbalance (stretch) | 0.08 dB | 0.41 dB (ff_cold) | at most 0.5 dB |
-| IF offset, worst of 30 samples | 16.6 mV | 18.5 mV (ss_hot) | at most 30 mV |
-| IF offset without mismatch, worse range | 1.0 mV | 3.5 mV (ss_cold) | 5 mV, project row |
-| Offset settling, idle window against 100 ns | 0.04 mV | 0.08 mV (ss_cold) | 0.5 mV, project row |
+| IF offset, worst of 30 samples | 14.4 mV | 17.3 mV (ss_cold) | at most 30 mV |
+| IF offset without mismatch, worse range | 1.1 mV | 3.5 mV (ss_cold) | 5 mV, project row |
+| Offset settling, idle window against 100 ns | 0.03 mV | 0.12 mV (ss_cold) | 0.5 mV, project row |
 | Largest device terminal-pair voltage | 1.20 V | 1.32 V (ff_cold) | 1.32 V, project row |
 | Lowest switch drain at the high-linearity P1dB | 0.67 V | 0.57 V (ss_cold) | 0.56 V, project row |
 | Supply power, high-linearity range, LO on | 9.48 mW | | at most 11 mW |
-| SSB noise figure, estimate (stretch) | 15.5 dB | 17.2 dB (ss_hot) | at most 14 dB |
+| SSB noise figure, estimate (stretch) | 15.4 dB | 17.0 dB (ss_hot) | at most 14 dB |
 | LO return loss at the fundamental, 0 dBm drive | 6.2 dB | 5.9 dB (ss_hot) | stated |
 | LO return loss, small signal | 11.67 dB | 11.41 dB (ss_hot) | at least 10 dB, project row |
 | RF return loss, small signal, worse range | 16.03 dB | 14.83 dB (ff_cold) | at least 10 dB, project row |
-| Standby current, LO off | 0.076 uA | 0.142 uA (ss_hot) | at most 1 uA, project row |
+| Standby current, LO off | 0.087 uA | 0.167 uA (ss_hot) | at most 1 uA, project row |
 | Widest device voltage in power-down, LO left on | 1.207 V | 1.325 V (ff_cold), listed in signoff/pending | 1.32 V, project row |
-| Wake-up time, worst of three orders | 52.6 ns | 63.8 ns (ss_cold) | at most 1 us, project row |
+| Wake-up time, worst of three orders | 52.3 ns | 63.7 ns (ss_cold) | at most 1 us, project row |
 | Overshoot of vg_a and vg_b after wake-up | 0.09 % | 0.15 % (ff_cold) | at most 10 %, project row |
-| Model against transistors, zero-IF gain, worse range | 0.26 dB | 0.46 dB (ss_cold) | at most 1 dB |
+| Model against transistors, zero-IF gain, worse range | 0.27 dB | 0.48 dB (ss_cold) | at most 1 dB |
 
-The offset's sample standard deviation over the 30 seeds is 6.4 to 8.1 mV per range, and the worst sample is 18.5 mV at ss_hot, 18.2 mV at ss_cold and 17.2 mV at ff_cold (a scratch reading of the run's idle figures); doc/design_notes.rst says why it is wider than the 4.4 to 5.6 mV of the runs before the power-down. The extracted mirror-pair capacitances of lop and lon differ by at most 0.04 fF. The zero-IF gain takes the RF-off run's pin phasor off the RF pin, so that the LO leakage there is not counted as RF.
+The offset's sample standard deviation over the 30 seeds is 6.5 to 8.3 mV per range, and the worst sample is 17.3 mV at ss_cold, 16.2 mV at ss_hot and 14.5 mV at ff_cold (a scratch reading of the run's idle figures); doc/design_notes.rst says why it is wider than the 4.4 to 5.6 mV of the runs before the power-down. The extracted mirror-pair capacitances of lop and lon differ by at most 0.04 fF. The zero-IF gain takes the RF-off run's pin phasor off the RF pin, so that the LO leakage there is not counted as RF.
 
-The model row comes from the same run (fit on the extracted cores, model minus transistors, +0.05 to +0.46 dB in the high-gain range and -0.16 to +0.35 dB in the high-linearity range). The two-tone IIP3 at tt on the extracted cores is -5.2 dBm (high gain) and +2.8 dBm (high linearity) per tone (runs/iip3.txt), and the gain holds within 0.2 dB for an LO from -6 to +3 dBm (runs/lo_drive.txt), both recorded on commit a360a6a. doc/datasheet.rst gives every figure with its run.
+The model row comes from the same run (fit on the extracted cores, model minus transistors, +0.07 to +0.48 dB in the high-gain range and -0.15 to +0.35 dB in the high-linearity range). The two-tone IIP3 at tt on the extracted cores is -5.2 dBm (high gain) and +2.8 dBm (high linearity) per tone (runs/iip3.txt), and the gain holds within 0.2 dB for an LO from -6 to +3 dBm (runs/lo_drive.txt), both recorded on commit a360a6a. doc/datasheet.rst gives every figure with its run.
 
 The 2 MHz IF run (`make if2mhz`, RF 2.44 GHz against LO 2.438 GHz at tt, extracted cores) is recorded in runs/if2mhz.txt with the command that made it. On commit a360a6a it gives 58.5 mV of differential IF for 9.06 mV at the RF pin, 16.2 dB, the same as at zero IF.
 
@@ -66,7 +66,7 @@ Open items, including every unmet row and every part not built yet, are listed i
 | iref | input | Bias reference, 50 uA sunk out of the pin by the next level, held at vss when enable is low |
 | vdd, vss | supply | 1.2 V nominal, 1.08 V to 1.32 V |
 
-The IF common mode with the LO on is 0.42 V (high gain) and 0.38 V (high linearity) at tt, 0.19 to 0.24 V at ss_cold, 0.29 to 0.35 V at ss_hot and 0.53 to 0.56 V at ff_cold (idle benches of the run named under Results, mean of ifp and ifn from 16 to 22 ns, a scratch reading of their waveforms), because the bleed keeps the load current between 0.15 and 0.3 mA in both ranges.
+The IF common mode with the LO on is 0.42 V (high gain) and 0.39 V (high linearity) at tt, 0.19 to 0.25 V at ss_cold, 0.30 to 0.36 V at ss_hot and 0.54 to 0.57 V at ff_cold (idle benches of the run named under Results, mean of ifp and ifn from 16 to 22 ns, a scratch reading of their waveforms), because the bleed keeps the load current between 0.15 and 0.3 mA in both ranges.
 
 ## Use
 
@@ -78,7 +78,7 @@ and the tests, the same as CI, are:
 
     make test
 
-`make test` netlists the schematics and the example testbench, draws the three cores, compiles the Verilog-A model, runs the Tcl tests (`make check-measure`) and the project's own rule measurement (`make check-rules`), and then `signoff run` on every configuration in signoff/. CI runs .ci/run, which installs the Debian packages it needs, runs `make test` and prints signoff/pending. On commit 85c5ef0, .ci/run on a clean clone with an empty HOME took 25.1 minutes on 8 cores (149 CPU minutes).
+`make test` netlists the schematics and the example testbench, draws the three cores, compiles the Verilog-A model, runs the Tcl tests (`make check-measure`) and the project's own rule measurement (`make check-rules`), and then `signoff run` on every configuration in signoff/. CI runs .ci/run, which installs the Debian packages it needs, runs `make test` and prints signoff/pending. On commit f232f94, .ci/run on a clean clone with an empty HOME took 28.6 minutes on 8 cores (176 CPU minutes).
 
 | Target | What it does |
 |---|---|
