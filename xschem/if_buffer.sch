@@ -20,12 +20,8 @@ N -300 30 -120 30 {lab=enable}
 N 480 30 520 30 {lab=enable}
 N -80 30 -40 30 {lab=vss}
 N 440 30 400 30 {lab=vss}
-N -80 60 -200 60 {lab=ifp}
-N -200 60 -300 60 {lab=ifp}
-N 440 60 560 60 {lab=ifn}
-N 560 60 620 60 {lab=ifn}
-N -200 120 -200 140 {lab=vss}
-N 560 120 560 140 {lab=vss}
+N -80 60 -300 60 {lab=ifp}
+N 440 60 620 60 {lab=ifn}
 N -300 180 -20 180 {lab=vbn}
 N -20 180 -20 240 {lab=vbn}
 N -20 240 380 240 {lab=vbn}
@@ -54,10 +50,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 460 30 0 1 {name=m_outn l=0.13u w=160u ng=32 m=1 
 C {lab_pin.sym} -40 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 400 30 0 0 {name=l12 lab=vss}
 C {lab_pin.sym} 520 30 0 1 {name=l13 lab=enable}
-C {sg13g2_pr/cap_cpara.sym} -200 90 0 0 {name=c_wifp model=cparasitic C=10f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 560 90 0 0 {name=c_wifn model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -200 140 0 0 {name=l14 lab=vss}
-C {lab_pin.sym} 560 140 0 1 {name=l15 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=m_sinkp l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 180 0 1 {name=m_sinkn l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 180 0 1 {name=l3 lab=vss}
@@ -72,6 +64,5 @@ next stage's load; 160 um for 7 ohm, P1dB at
 ss_cold -9.37 dBm (80 um -9.52, 20 um -10.17);
 its gate faces no rail-tied node with LO ripple} -560 -100 0 0 0.2 0.2 {}
 T {matched to m_outp} 500 -40 0 0 0.2 0.2 {}
-T {wire load to the pad side} -280 100 0 0 0.2 0.2 {}
 T {four vbn unit fingers, 0.2 mA} 60 200 0 0 0.2 0.2 {}
 T {matched to m_sinkp} 400 200 0 0 0.2 0.2 {}
