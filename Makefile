@@ -11,7 +11,9 @@ NETGEN_SETUP = $(PDK_ROOT)/$(PDK)/libs.tech/netgen/ihp-sg13g2_setup.tcl
 REPLACED = d63e065
 # the cells drawn over those label grids; lo_limiter was drawn new
 REDRAWN = lo_balun rf_gm switch_pair if_buffer bias_tree
-LAYOUTS = lo_balun switch_pair rf_gm
+LAYOUTS = lo_balun switch_pair rf_gm bias_tree
+# the drawn cores that signoff/thuvex.toml simulates from their layouts
+EXTRACTED = lo_balun switch_pair rf_gm
 # the netlists that the records run, named in each record's header
 VIEWS = extracted lo_balun, switch_pair and rf_gm, schematic lo_limiter, bias_tree and if_buffer
 CORES = transistors, $(VIEWS)
@@ -60,7 +62,7 @@ build/rules/%_flat.mag: build/layout/%.gds tcl/flatten.tcl
 
 # the extracted cores as signoff simulates them, for plain ngspice runs
 extracted: netlist layout
-	signoff extract signoff/thuvex.toml $(LAYOUTS)
+	signoff extract signoff/thuvex.toml $(EXTRACTED)
 
 sim: netlist layout
 	signoff sim signoff/thuvex.toml zeroif --corner tt
@@ -197,7 +199,7 @@ lo-drive: extracted
 	done; cp build/lo_drive/record.txt runs/lo_drive.txt; cat runs/lo_drive.txt; exit $$status
 
 # block benches at tt on the extracted cores
-block-lo_balun block-switch_pair: netlist layout
+block-lo_balun block-switch_pair block-bias_tree: netlist layout
 	signoff sim signoff/$(@:block-%=%).toml $(@:block-%=%) --corner tt
 
 block-rf_gm: netlist layout

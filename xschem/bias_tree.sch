@@ -26,7 +26,6 @@ N -140 -220 -60 -220 {lab=vbp}
 N 20 -160 20 -130 {lab=iref_inner}
 N 20 -70 20 270 {lab=iref}
 N -600 -40 20 -40 {lab=iref}
-N -100 -10 -100 -40 {lab=iref}
 N 20 330 20 400 {lab=vss}
 N 320 -270 320 -30 {lab=vbn}
 N 280 0 240 0 {lab=vbn}
@@ -88,8 +87,6 @@ C {lab_pin.sym} 60 -300 0 1 {name=l1 lab=vdd}
 N 20 -300 60 -300 {lab=vdd}
 C {sg13g2_pr/rppd.sym} 20 -190 0 0 {name=r_iref w=2u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} -140 -290 2 0 {name=c_vbp model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -100 20 0 0 {name=c_wire_iref model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -100 50 0 1 {name=l2 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=m_vbn_source l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 320 -300 360 -300 {lab=vdd}
 C {lab_pin.sym} 360 -300 0 1 {name=l3 lab=vdd}
@@ -108,8 +105,6 @@ N 620 100 660 100 {lab=vss}
 C {lab_pin.sym} 660 100 0 1 {name=l7 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 700 -200 0 0 {name=c_vg_b model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -170 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 30 0 0 {name=c_wire_b_drain model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 700 60 0 1 {name=l9 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=m_a_source l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 920 -300 960 -300 {lab=vdd}
 C {lab_pin.sym} 960 -300 0 1 {name=l10 lab=vdd}
@@ -125,10 +120,6 @@ N 1020 200 1060 200 {lab=vss}
 C {lab_pin.sym} 1060 200 0 1 {name=l13 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1000 -200 0 0 {name=c_vg_a model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -170 0 1 {name=l14 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 30 0 0 {name=c_wire_a_drain model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1000 60 0 1 {name=l15 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1080 180 0 0 {name=c_wire_source model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1080 210 0 1 {name=l16 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -300 0 0 {name=m_invert_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1270 -300 1310 -300 {lab=vdd}
 C {lab_pin.sym} 1310 -300 0 1 {name=l17 lab=vdd}
