@@ -11,7 +11,7 @@ NETGEN_SETUP = $(PDK_ROOT)/$(PDK)/libs.tech/netgen/ihp-sg13g2_setup.tcl
 REPLACED = d63e065
 # the cells drawn over those label grids; lo_limiter was drawn new
 REDRAWN = lo_balun rf_gm switch_pair if_buffer bias_tree
-LAYOUTS = lo_balun switch_pair rf_gm if_buffer
+LAYOUTS = lo_balun switch_pair rf_gm if_buffer bias_tree
 # the drawn cores that signoff/thuvex.toml simulates from their layouts
 EXTRACTED = lo_balun switch_pair rf_gm
 # the netlists that the records run, named in each record's header
@@ -199,7 +199,7 @@ lo-drive: extracted
 	done; cp build/lo_drive/record.txt runs/lo_drive.txt; cat runs/lo_drive.txt; exit $$status
 
 # block benches at tt on the extracted cores
-block-lo_balun block-switch_pair block-if_buffer: netlist layout
+block-lo_balun block-switch_pair block-if_buffer block-bias_tree: netlist layout
 	signoff sim signoff/$(@:block-%=%).toml $(@:block-%=%) --corner tt
 
 block-rf_gm: netlist layout
