@@ -11,7 +11,7 @@ NETGEN_SETUP = $(PDK_ROOT)/$(PDK)/libs.tech/netgen/ihp-sg13g2_setup.tcl
 REPLACED = d63e065
 # the cells drawn over those label grids; lo_limiter was drawn new
 REDRAWN = lo_balun rf_gm switch_pair if_buffer bias_tree
-LAYOUTS = lo_balun switch_pair rf_gm
+LAYOUTS = lo_balun switch_pair rf_gm lo_limiter
 # the netlists that the records run, named in each record's header
 VIEWS = extracted lo_balun, switch_pair and rf_gm, schematic lo_limiter, bias_tree and if_buffer
 CORES = transistors, $(VIEWS)

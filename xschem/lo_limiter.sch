@@ -47,12 +47,7 @@ N 160 30 160 100 {lab=tail}
 N -160 100 0 100 {lab=tail}
 N 0 100 160 100 {lab=tail}
 C {lab_wire.sym} -80 100 0 0 {name=l5 lab=tail}
-N 0 100 0 300 {lab=tail}
-N 0 300 0 370 {lab=tail}
-N 0 300 120 300 {lab=tail}
-C {sg13g2_pr/cap_cpara.sym} 120 330 0 0 {name=c_wire_tail model=cparasitic C=3f spiceprefix=X}
-T {estimated wire load} 240 322 0 0 0.2 0.2 {}
-N 120 360 120 560 {lab=vss}
+N 0 100 0 370 {lab=tail}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 400 0 0 {name=m_sink w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 0 400 40 400 {lab=vss}
 C {lab_pin.sym} 40 400 0 1 {name=l6 lab=vss}
@@ -79,20 +74,12 @@ N -360 400 -400 400 {lab=vss}
 C {lab_pin.sym} -400 400 0 0 {name=l10 lab=vss}
 T {1:10 with m_sink} -660 390 0 0 0.2 0.2 {}
 N -360 430 -360 560 {lab=vss}
-N 160 -300 380 -300 {lab=drain_p}
-N 380 -300 560 -300 {lab=drain_p}
-C {sg13g2_pr/cap_cpara.sym} 380 -270 0 0 {name=c_wire_drain_p model=cparasitic C=5f spiceprefix=X}
-N 380 -240 380 -220 {lab=vss}
-C {lab_pin.sym} 380 -220 0 1 {name=l11 lab=vss}
+N 160 -300 560 -300 {lab=drain_p}
 C {sg13g2_pr/cap_cmim.sym} 560 -270 0 0 {name=c_out_p w=10u l=10u m=1 model=cap_cmim spiceprefix=X}
 T {0.15 pF against about
 25 fF of switch gate} 600 -370 0 0 0.2 0.2 {}
-N 560 -240 700 -240 {lab=gatep}
-N 700 -240 840 -240 {lab=gatep}
+N 560 -240 840 -240 {lab=gatep}
 N 840 -240 1040 -240 {lab=gatep}
-C {sg13g2_pr/cap_cpara.sym} 700 -210 0 0 {name=c_wire_gatep model=cparasitic C=5f spiceprefix=X}
-N 700 -180 700 -160 {lab=vss}
-C {lab_pin.sym} 700 -160 0 1 {name=l12 lab=vss}
 C {sg13g2_pr/rppd.sym} 840 -200 2 0 {name=r_out_p w=1u l=6.9u m=1 b=0 body=vss model=rppd spiceprefix=X}
 N 840 -240 840 -230 {lab=gatep}
 N 840 -170 840 -150 {lab=vsw}
@@ -102,16 +89,7 @@ N 840 -150 840 -130 {lab=vsw}
 N 840 -70 840 -60 {lab=gaten}
 T {same feed as lo_balun's
 r_lop, to vsw} 860 -20 0 0 0.2 0.2 {}
-N -160 -120 380 -120 {lab=drain_n}
-N 380 -120 560 -120 {lab=drain_n}
-C {sg13g2_pr/cap_cpara.sym} 380 -90 0 0 {name=c_wire_drain_n model=cparasitic C=5f spiceprefix=X}
-N 380 -60 380 -40 {lab=vss}
-C {lab_pin.sym} 380 -40 0 1 {name=l13 lab=vss}
-T {estimated wire loads} 400 0 0 0 0.2 0.2 {}
+N -160 -120 560 -120 {lab=drain_n}
 C {sg13g2_pr/cap_cmim.sym} 560 -90 0 0 {name=c_out_n w=10u l=10u m=1 model=cap_cmim spiceprefix=X}
-N 560 -60 700 -60 {lab=gaten}
-N 700 -60 840 -60 {lab=gaten}
+N 560 -60 840 -60 {lab=gaten}
 N 840 -60 1040 -60 {lab=gaten}
-C {sg13g2_pr/cap_cpara.sym} 700 -30 0 0 {name=c_wire_gaten model=cparasitic C=5f spiceprefix=X}
-N 700 0 700 20 {lab=vss}
-C {lab_pin.sym} 700 20 0 1 {name=l14 lab=vss}
