@@ -11,7 +11,7 @@ NETGEN_SETUP = $(PDK_ROOT)/$(PDK)/libs.tech/netgen/ihp-sg13g2_setup.tcl
 REPLACED = d63e065
 # the cells drawn over those label grids; lo_limiter was drawn new
 REDRAWN = lo_balun rf_gm switch_pair if_buffer bias_tree
-LAYOUTS = lo_balun switch_pair rf_gm if_buffer bias_tree
+LAYOUTS = lo_balun switch_pair rf_gm if_buffer bias_tree lo_limiter
 # the drawn cores that signoff/thuvex.toml simulates from their layouts
 EXTRACTED = lo_balun switch_pair rf_gm
 # the netlists that the records run, named in each record's header
