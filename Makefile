@@ -11,16 +11,21 @@ NETGEN_SETUP = $(PDK_ROOT)/$(PDK)/libs.tech/netgen/ihp-sg13g2_setup.tcl
 REPLACED = d63e065
 # the cells drawn over those label grids; lo_limiter was drawn new
 REDRAWN = lo_balun rf_gm switch_pair if_buffer bias_tree
-LAYOUTS = lo_balun switch_pair rf_gm if_buffer bias_tree lo_limiter
-# the drawn cores that signoff/thuvex.toml simulates from their layouts
-EXTRACTED = lo_balun switch_pair rf_gm
+# the drawn cells, which signoff/thuvex.toml simulates from their layouts, and the whole mixer
+EXTRACTED = lo_balun lo_limiter switch_pair rf_gm if_buffer bias_tree
+LAYOUTS = $(EXTRACTED) thuvex
 # the netlists that the records run, named in each record's header
-VIEWS = extracted lo_balun, switch_pair and rf_gm, schematic lo_limiter, bias_tree and if_buffer
+VIEWS = every cell extracted from its layout
 CORES = transistors, $(VIEWS)
 
 .PHONY: netlist layout model extracted lo-drive iip3-model sim check-measure test if2mhz wake standby-long crossings redraw clean
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/thuvex.spice
+
+# the whole mixer's schematic for LVS: the top level and the leaf netlists
+build/netlist/thuvex.spice: netlist/thuvex.spice $(NETLISTS)
+	@mkdir -p build/netlist
+	cat $^ > $@
 
 # xschem writes its cache under HOME, so it gets a folder of its own
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
@@ -37,8 +42,11 @@ build/model/thuvex.osdi: model/thuvex.va
 	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; rm -f $@; exit 1; }
 	@test -s $@ || { echo "openvaf wrote no $@ (build/model/openvaf.log)"; exit 1; }
 
-# magic runs each script in build/layout, which writes NAME.mag and NAME.gds there
+# magic runs each script in build/layout, which writes NAME.mag and NAME.gds there;
+# the whole mixer reads the cells' GDS written beside it
 layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/thuvex.gds: $(EXTRACTED:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/marks.tcl
 	@mkdir -p build/layout
@@ -70,11 +78,22 @@ sim: netlist layout
 check-measure:
 	tclsh tests/all.tcl
 
+# the configurations run side by side, so that the small ones fill the cores
+# that the whole mixer's fault runs leave idle; each log is printed whole
 test: netlist layout model example-netlist check-measure check-rules
+	@rm -rf build/test && mkdir -p build/test
 	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		{ signoff run $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.exit; } & \
+	done; wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		cat build/test/$$name.log; \
+		test "$$(cat build/test/$$name.exit 2>/dev/null)" = 0 || { echo "signoff run $$config failed"; status=1; }; \
+	done; \
+	exit $$status
 
 # a plain ngspice run at typical, outside signoff, in a folder of its own
 build/%/.spiceinit:

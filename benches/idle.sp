@@ -44,7 +44,7 @@ foreach range 0 1
   save v(xdut.vsw) v(xdut.xbalun.clamp_mid) v(enable) v(xdut.xbalun.clamp_gate) v(xdut.xbalun.cs_replica_source)
   save v(xdut.xbalun.replica_foot) v(xdut.xbalun.divider_foot) v(xdut.xbuf.source_p) v(xdut.xbuf.source_n)
   * 6 ps steps read the offset within 0.4 mV and the phase within 0.03 deg of 2 ps
-  tran 1p 22n 0 6p
+  tran 1p 18n 0 6p
 
   let stress = vecmax(spread(v(xdut.xbalun.cg_drain), v(vdd), v(xdut.xbalun.input), v(vss)))
   let stress = upper(stress, vecmax(spread(v(xdut.xbalun.input), v(xdut.vbn), v(vss), v(vss))))

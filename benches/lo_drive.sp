@@ -6,12 +6,12 @@
 .temp 27
 .param vdd=1.2
 
-.include ../build/xschem/bias_tree.spice
+.include ../build/extracted/bias_tree.spice
 .include ../build/extracted/rf_gm.spice
 .include ../build/extracted/lo_balun.spice
 .include ../build/extracted/switch_pair.spice
-.include ../build/xschem/lo_limiter.spice
-.include ../build/xschem/if_buffer.spice
+.include ../build/extracted/lo_limiter.spice
+.include ../build/extracted/if_buffer.spice
 .include ../netlist/thuvex.spice
 
 * loamp is the open-circuit LO amplitude, 0.632 V for 0 dBm from 50 ohm

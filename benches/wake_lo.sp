@@ -6,12 +6,12 @@
 .temp 27
 .param vdd=1.2 rise=100n
 
-.include ../build/xschem/bias_tree.spice
+.include ../build/extracted/bias_tree.spice
 .include ../build/extracted/rf_gm.spice
 .include ../build/extracted/lo_balun.spice
 .include ../build/extracted/switch_pair.spice
-.include ../build/xschem/lo_limiter.spice
-.include ../build/xschem/if_buffer.spice
+.include ../build/extracted/lo_limiter.spice
+.include ../build/extracted/if_buffer.spice
 .include ../netlist/thuvex.spice
 
 vdd vdd 0 {vdd}

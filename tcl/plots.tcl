@@ -25,6 +25,7 @@ defaults: -values build/signoff/thuvex/spec/values.csv -gain-power runs/gain_pow
     variable all_plots {
         gain_corners balun_corners offset_samples gain_power iip3 wake
         layout_lo_balun layout_switch_pair layout_rf_gm
+        layout_lo_limiter layout_if_buffer layout_bias_tree layout_thuvex
     }
 
     variable corners {tt ss_hot ss_cold ff_cold}

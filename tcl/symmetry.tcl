@@ -1,10 +1,20 @@
 namespace eval symmetry {
-    variable usage {usage: tclsh symmetry.tcl NETLIST}
+    variable usage {usage: tclsh symmetry.tcl NETLIST
+       tclsh symmetry.tcl -top CELL NETLIST}
 
     # mirror images of nets across the LO paths, every other net maps to itself
     variable mirror {lop lon lon lop ifxp ifxn ifxn ifxp cg_drain cs_drain cs_drain cg_drain}
     variable pairs {lo_balun switch_pair}
     variable tails {switch_pair rf_gm}
+
+    # the whole mixer extracted flat, with the instance names of netlist/thuvex.spice
+    variable top_mirror {
+        lop lon lon lop gatep gaten gaten gatep ifxp ifxn ifxn ifxp ifp ifn ifn ifp
+        xbalun_cg_drain xbalun_cs_drain xbalun_cs_drain xbalun_cg_drain
+        xlimit_drain_p xlimit_drain_n xlimit_drain_n xlimit_drain_p
+        xbuf_source_p xbuf_source_n xbuf_source_n xbuf_source_p
+    }
+    variable top_pairs {lo {lop lon} gate {gatep gaten}}
 }
 
 proc symmetry::fail {path problem} {
@@ -95,37 +105,40 @@ proc symmetry::coupling {capacitors net} {
     return $result
 }
 
-proc symmetry::image {net} {
+proc symmetry::image {net {map ""}} {
     variable mirror
-    if {[dict exists $mirror $net]} {
-        return [dict get $mirror $net]
+    if {$map eq ""} {
+        set map $mirror
+    }
+    if {[dict exists $map $net]} {
+        return [dict get $map $net]
     }
     return $net
 }
 
 # largest difference between lop to a net and lon to its mirror image
-proc symmetry::worst_pair {path cells cell} {
+proc symmetry::worst_pair {path cells cell {first lop} {second lon} {map ""}} {
     if {![dict exists $cells $cell]} {
         fail $path "no subcircuit $cell"
     }
     set capacitors [dict get $cells $cell]
-    set plus [coupling $capacitors lop]
-    set minus [coupling $capacitors lon]
+    set plus [coupling $capacitors $first]
+    set minus [coupling $capacitors $second]
     if {![dict size $plus] || ![dict size $minus]} {
-        fail $path "$cell has no extracted capacitance on lop or lon"
+        fail $path "$cell has no extracted capacitance on $first or $second"
     }
     set worst 0.0
     set where ""
-    foreach net [lsort -unique [concat [dict keys $plus] [lmap net [dict keys $minus] {image $net}]]] {
-        if {$net in {lop lon}} {
+    foreach net [lsort -unique [concat [dict keys $plus] [lmap net [dict keys $minus] {image $net $map}]]] {
+        if {$net in [list $first $second]} {
             continue
         }
         set a [expr {[dict exists $plus $net] ? [dict get $plus $net] : 0.0}]
-        set other [image $net]
+        set other [image $net $map]
         set b [expr {[dict exists $minus $other] ? [dict get $minus $other] : 0.0}]
         if {abs($a - $b) > abs($worst)} {
             set worst [expr {$a - $b}]
-            set where "lop to $net against lon to $other"
+            set where "$first to $net against $second to $other"
         }
     }
     return [list [expr {abs($worst)}] $where]
@@ -145,10 +158,32 @@ proc symmetry::tail {path cells cell} {
     return $total
 }
 
+# the mirror pairs and the tail of the whole mixer, wires between the cells included
+proc symmetry::top {path cells cell} {
+    variable top_mirror
+    variable top_pairs
+    set figures {}
+    set notes {}
+    set worst 0.0
+    dict for {name nets} $top_pairs {
+        lassign [worst_pair $path $cells $cell {*}$nets $top_mirror] difference where
+        lappend figures sym_${name}_ff $difference
+        lappend notes "$cell: $where"
+        set worst [expr {max($worst, $difference)}]
+    }
+    lappend figures sym_max_ff $worst tail_cap_ff [tail $path $cells $cell]
+    return [list $figures $notes]
+}
+
 proc symmetry::main {arguments} {
     variable usage
     variable pairs
     variable tails
+    set top ""
+    if {[lindex $arguments 0] eq "-top" && [llength $arguments] == 3} {
+        set top [lindex $arguments 1]
+        set arguments [lrange $arguments 2 end]
+    }
     if {[llength $arguments] != 1} {
         puts stderr $usage
         return 1
@@ -156,22 +191,26 @@ proc symmetry::main {arguments} {
     set path [lindex $arguments 0]
     if {[catch {
         set cells [read_netlist $path]
-        set figures {}
-        set worst 0.0
-        foreach cell $pairs {
-            lassign [worst_pair $path $cells $cell] difference where
-            lappend figures sym_${cell}_ff $difference
-            lappend notes "$cell: $where"
-            set worst [expr {max($worst, $difference)}]
+        if {$top ne ""} {
+            lassign [top $path $cells $top] figures notes
+        } else {
+            set figures {}
+            set worst 0.0
+            foreach cell $pairs {
+                lassign [worst_pair $path $cells $cell] difference where
+                lappend figures sym_${cell}_ff $difference
+                lappend notes "$cell: $where"
+                set worst [expr {max($worst, $difference)}]
+            }
+            lappend figures sym_max_ff $worst
+            set sum 0.0
+            foreach cell $tails {
+                set capacitance [tail $path $cells $cell]
+                lappend figures tail_${cell}_ff $capacitance
+                set sum [expr {$sum + $capacitance}]
+            }
+            lappend figures tail_cap_ff $sum
         }
-        lappend figures sym_max_ff $worst
-        set sum 0.0
-        foreach cell $tails {
-            set capacitance [tail $path $cells $cell]
-            lappend figures tail_${cell}_ff $capacitance
-            set sum [expr {$sum + $capacitance}]
-        }
-        lappend figures tail_cap_ff $sum
     } message details]} {
         if {[dict get $details -errorcode] ne "SYMMETRY"} {
             set message "$path: $message"

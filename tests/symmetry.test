@@ -86,6 +86,38 @@ foreach {id file pattern} {
     } -result {1 {} 1}
 }
 
+proc top_figures {file} {
+    set run [run_symmetry -top thuvex [case symmetry $file]]
+    if {[dict get $run status] != 0} {
+        error "symmetry.tcl -top thuvex $file failed: [dict get $run stderr]"
+    }
+    set result [dict create]
+    foreach line [split [dict get $run stdout] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set result $name $value
+        }
+    }
+    return $result
+}
+
+test symmetry-3.1 {the whole mixer's pairs and tail} -body {
+    set figures [top_figures top.spice]
+    lmap name {sym_lo_ff sym_gate_ff sym_max_ff tail_cap_ff} {
+        format %.3f [dict get $figures $name]
+    }
+} -result {0.100 0.200 0.200 3.000}
+
+test symmetry-3.2 {the whole mixer's worst pairs are named} -body {
+    set run [run_symmetry -top thuvex [case symmetry top.spice]]
+    regexp -all -line {^worst pair in thuvex: (lop to vss against lon to vss|gatep to xlimit_drain_n against gaten to xlimit_drain_p)$} \
+            [dict get $run stdout]
+} -result 2
+
+test symmetry-3.3 {a netlist without the top cell is refused} -body {
+    set run [run_symmetry -top thuvex [case symmetry pairs.spice]]
+    list [dict get $run status] [string match "*no subcircuit thuvex*" [dict get $run stderr]]
+} -result {1 1}
+
 test symmetry-2.5 {no argument is refused} -body {
     dict get [run_symmetry] status
 } -result 1
