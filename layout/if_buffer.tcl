@@ -11,8 +11,13 @@ proc device {name kind params x y} {
     identify $name
 }
 
+# corners in either order, snapped to the 5 nm grid
 proc paint_box {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    set corners {}
+    foreach value [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] {
+        lappend corners [format %.3fum [expr {round($value * 200) / 200.0}]]
+    }
+    box values {*}$corners
     paint $layer
 }
 
@@ -51,6 +56,16 @@ proc leg {x y track} {
     paint_box v2 [expr {$x - 0.1}] [expr {$middle - 0.1}] [expr {$x + 0.1}] [expr {$middle + 0.1}]
 }
 
+# a strip joined to the track over it, the via1 set 0.45 um toward the axis
+# because Magic cannot hold via1 and via2 on one spot of a cell, and the
+# leg's metal2 then meets the minimum area
+proc tie {x track} {
+    global axis
+    lassign $track bottom top
+    set middle [expr {($bottom + $top) / 2}]
+    leg $x [expr {$middle > $axis ? $middle - 0.45 : $middle + 0.45}] $track
+}
+
 # a unit's gate vias, covered whole on metal2 to leave no notch, up or down to a metal3 track
 proc riser {x y track} {
     lassign $track bottom top
@@ -86,54 +101,46 @@ set source_p [below 2.7 3.5]
 set vdd_n [above 4.1 4.9]
 set vdd_p [below 4.1 4.9]
 
-# follower row: dummy, A B B A B A A B five times, dummy, two fingers per unit
+# follower row: dummy, A B B A B A A B, dummy, two 10 um fingers per unit
 # The order maps onto itself when turned half a turn about the row's centre with p
-# and n swapped. A units take their gate from above and drop their strips below, B
-# units the reverse, so the p and n paths are the same wiring turned the same way.
+# and n swapped. A units take their gate from above and their strips below, B units
+# the reverse, so the p and n paths are the same wiring turned the same way.
 # A unit's diffusion sits 0.095 um off its cell centre, away from the gate contact.
 set pitch 1.6
-set first 3.0
-set follower {w 2 l 0.13 nf 2 guard 0 conn_gates 1 viasrc 0 viadrn 0}
-set order [concat dummy_b [lrepeat 5 a b b a b a a b] dummy_a]
+set first 4.0
+set follower {w 10 l 0.13 nf 2 guard 0 conn_gates 1 viasrc 0 viadrn 0}
+set order {a b b a b a a b}
 for {set index 0} {$index < [llength $order]} {incr index} {
-    set kind [lindex $order $index]
     set x [expr {$first + $index * $pitch}]
-    switch $kind {
-        a {
-            device m_folp$index sg13_lv_nmos [dict merge $follower {topc 1 botc 0}] $x [expr {$axis + 0.095}]
-            riser $x [expr {$axis + 1.3}] $gate_p
-            leg [expr {$x - 0.51}] [expr {$axis - 0.7}] $source_p
-            leg $x [expr {$axis - 0.7}] $vdd_p
-            leg [expr {$x + 0.51}] [expr {$axis - 0.7}] $source_p
-        }
-        b {
-            device m_foln$index sg13_lv_nmos [dict merge $follower {topc 0 botc 1}] $x [expr {$axis - 0.095}]
-            riser $x [expr {$axis - 1.3}] $gate_n
-            leg [expr {$x - 0.51}] [expr {$axis + 0.7}] $source_n
-            leg $x [expr {$axis + 0.7}] $vdd_n
-            leg [expr {$x + 0.51}] [expr {$axis + 0.7}] $source_n
-        }
-        dummy_b {
-            device m_dummy$index sg13_lv_nmos [dict merge $follower {topc 0 botc 1 viagate 0}] $x [expr {$axis - 0.095}]
-            paint_box m1 [expr {$x - 0.13}] [expr {$axis - 1.2}] [expr {$x + 0.13}] [expr {$axis - 0.9}]
-            foreach strip {-0.51 0 0.51} {
-                paint_box m1 [expr {$x + $strip - 0.13}] [expr {$axis + 0.9}] [expr {$x + $strip + 0.13}] [expr {$axis + 1.44}]
-            }
-            paint_box m1 0.5 [expr {$axis + 1.14}] [expr {$x + 0.64}] [expr {$axis + 1.44}]
-        }
-        dummy_a {
-            device m_dummy$index sg13_lv_nmos [dict merge $follower {topc 1 botc 0 viagate 0}] $x [expr {$axis + 0.095}]
-            paint_box m1 [expr {$x - 0.13}] [expr {$axis + 0.9}] [expr {$x + 0.13}] [expr {$axis + 1.2}]
-            foreach strip {-0.51 0 0.51} {
-                paint_box m1 [expr {$x + $strip - 0.13}] [expr {$axis - 1.44}] [expr {$x + $strip + 0.13}] [expr {$axis - 0.9}]
-            }
-        }
+    if {[lindex $order $index] eq "a"} {
+        device m_folp$index sg13_lv_nmos [dict merge $follower {topc 1 botc 0}] $x [expr {$axis + 0.095}]
+        riser $x [expr {$axis + 5.3}] $gate_p
+        tie [expr {$x - 0.51}] $source_p
+        tie $x $vdd_p
+        tie [expr {$x + 0.51}] $source_p
+    } else {
+        device m_foln$index sg13_lv_nmos [dict merge $follower {topc 0 botc 1}] $x [expr {$axis - 0.095}]
+        riser $x [expr {$axis - 5.3}] $gate_n
+        tie [expr {$x - 0.51}] $source_n
+        tie $x $vdd_n
+        tie [expr {$x + 0.51}] $source_n
     }
 }
 set last [expr {$first + ([llength $order] - 1) * $pitch}]
 
+# one-finger dummies, their diffusion as far from the row as the units are
+# apart, each with its gate and strips in one metal1 block down or up to the ring
+set dummy {w 10 l 0.13 nf 1 guard 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0}
+set offset 1.345
+set x [expr {$first - $offset}]
+device m_dummy0 sg13_lv_nmos [dict merge $dummy {topc 0 botc 1}] $x [expr {$axis - 0.095}]
+paint_box m1 [expr {$x - 0.385}] 0.5 [expr {$x + 0.385}] [expr {$axis - 4.9}]
+set x [expr {$last + $offset}]
+device m_dummy1 sg13_lv_nmos [dict merge $dummy {topc 1 botc 0}] $x [expr {$axis + 0.095}]
+paint_box m1 [expr {$x - 0.385}] [expr {$axis + 4.9}] [expr {$x + 0.385}] [expr {$height - 0.5}]
+
 # row tracks: gates from the left edge, supply joined at the left end
-set row_end [expr {$last - $pitch + 0.7}]
+set row_end [expr {$last + 0.7}]
 foreach track [list $gate_p $gate_n $vdd_p $vdd_n] {
     paint_box m3 0 [lindex $track 0] $row_end [lindex $track 1]
 }
@@ -141,33 +148,32 @@ via 3 1.35 [expr {[lindex $vdd_n 0] + 0.15}] 1.85 [expr {[lindex $vdd_n 1] - 0.1
 via 3 1.35 [expr {[lindex $vdd_p 0] + 0.15}] 1.85 [expr {[lindex $vdd_p 1] - 0.15}]
 paint_box m4 1.2 [lindex $vdd_p 0] 2.0 [lindex $vdd_n 1]
 
-# output region: the sinks on the axis between the two output switches
-set centre 81.0
-set plate_left [expr {$centre - 8.6}]
-set plate_right [expr {$centre + 8.5}]
+# output region: m_outp left, the sinks in the middle, m_outn right
+# Two 10 um switches do not fit above and below the axis, so the region is
+# drawn to map onto itself turned half a turn about its centre, p and n swapped.
+set centre 74.0
+set switch_offset 11.23
+set plate_left [expr {$centre - 15.6}]
+set plate_right [expr {$centre + 15.6}]
+set band_left [expr {2 * $centre - $width}]
 set source_n_plate [above 1.6 4.9]
 set source_p_plate [below 1.6 4.9]
 set ifn_track [above 5.3 7.4]
 set ifp_track [below 5.3 7.4]
 foreach {track plate} [list $source_n $source_n_plate $source_p $source_p_plate] {
-    paint_box m3 [expr {$first + $pitch - 0.7}] [lindex $track 0] $plate_left [lindex $track 1]
+    paint_box m3 [expr {$first - 0.7}] [lindex $track 0] $plate_left [lindex $track 1]
     paint_box m3 $plate_left [lindex $plate 0] $plate_right [lindex $plate 1]
 }
+paint_box m3 $band_left [lindex $ifn_track 0] $width [lindex $ifn_track 1]
+paint_box m3 $band_left [lindex $ifp_track 0] $width [lindex $ifp_track 1]
 
-# sinks: dummy, A B B A, dummy, two fingers per unit, gates on one vbn bar above
+# sinks: dummy, A B B A, dummy, gates on one vbn bar above
 set sink {w 2 l 0.5 nf 2 guard 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0}
 set sink_pitch 2.5
-set sink_order {dummy a b b a dummy}
-for {set index 0} {$index < 6} {incr index} {
+set sink_order {a b b a}
+for {set index 0} {$index < 4} {incr index} {
     set kind [lindex $sink_order $index]
-    set x [expr {$centre + ($index - 2.5) * $sink_pitch}]
-    if {$kind eq "dummy"} {
-        device m_sink_dummy$index sg13_lv_nmos [dict merge $sink {topc 0 botc 1}] $x [expr {$axis - 0.095}]
-        foreach strip {-0.88 0 0.88} {
-            paint_box m1 [expr {$x + $strip - 0.13}] [expr {$axis - 1.2}] [expr {$x + $strip + 0.13}] [expr {$axis - 0.9}]
-        }
-        continue
-    }
+    set x [expr {$centre + ($index - 1.5) * $sink_pitch}]
     device m_sink$kind$index sg13_lv_nmos [dict merge $sink {topc 1 botc 0}] $x [expr {$axis + 0.095}]
     foreach strip {-0.88 0.88} {
         paint_box m1 [expr {$x + $strip - 0.13}] [expr {$axis - 1.2}] [expr {$x + $strip + 0.13}] [expr {$axis - 0.9}]
@@ -178,45 +184,75 @@ for {set index 0} {$index < 6} {incr index} {
         leg $x [expr {$axis + 0.7}] [above 1.7 2.1]
     }
 }
+set sink_dummy {w 2 l 0.5 nf 1 guard 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0 topc 0 botc 1}
+set sink_offset [expr {1.5 * $sink_pitch + 2.06}]
+foreach side {-1 1} {
+    set x [expr {$centre + $side * $sink_offset}]
+    device m_sink_dummy[expr {$side > 0}] sg13_lv_nmos $sink_dummy $x [expr {$axis - 0.095}]
+    foreach strip {-0.44 0.44} {
+        paint_box m1 [expr {$x + $strip - 0.13}] [expr {$axis - 1.2}] [expr {$x + $strip + 0.13}] [expr {$axis - 0.9}]
+    }
+}
 
-# vss bar under the sinks and the last dummy, down to the ring
-set sink_end [expr {$centre + 2.5 * $sink_pitch + 1.03}]
-paint_box m1 [expr {$last - 0.64}] [expr {$axis - 1.5}] $sink_end [expr {$axis - 1.2}]
-paint_box m1 70.0 0.5 70.6 [expr {$axis - 1.2}]
+# vss bar under the sinks, on a metal2 column through the centre to both rings
+# The vias sit on metal1 tabs off the ring, because a via1 inside the vss
+# port shrinks its label to the ring's first sliver.
+set sink_end [expr {$sink_offset + 0.57}]
+paint_box m1 [expr {$centre - $sink_end}] [expr {$axis - 1.52}] [expr {$centre + $sink_end}] [expr {$axis - 1.2}]
+via 1 [expr {$centre - 0.1}] [expr {$axis - 1.46}] [expr {$centre + 0.1}] [expr {$axis - 1.26}]
+foreach y [list 0.72 [expr {$height - 0.72}]] {
+    paint_box m1 [expr {$centre - 0.16}] [expr {$y - 0.3}] [expr {$centre + 0.16}] [expr {$y + 0.3}]
+    via 1 [expr {$centre - 0.1}] [expr {$y - 0.1}] [expr {$centre + 0.1}] [expr {$y + 0.1}]
+}
+paint_box m2 [expr {$centre - 0.2}] 0.56 [expr {$centre + 0.2}] [expr {$height - 0.56}]
 
 # vbn bar over the sinks, down to the bottom edge on metal2
-paint_box m1 71.2 [expr {$axis + 1.14}] [expr {$centre + 1.5 * $sink_pitch + 0.88}] [expr {$axis + 1.44}]
+set sink_reach [expr {1.5 * $sink_pitch + 0.88}]
+paint_box m1 [expr {$centre - $sink_reach}] [expr {$axis + 1.14}] [expr {$centre + $sink_reach}] [expr {$axis + 1.44}]
 via 1 71.4 [expr {$axis + 1.19}] 71.6 [expr {$axis + 1.39}]
 paint_box m2 71.3 0 71.7 [expr {$axis + 1.45}]
 pin vbn m2 71.3 0 71.7 0.4
 
-# output switches, mirror images about the axis: odd strips on the source
-# plate, even strips on the output track
-set output_switch {w 5 l 0.13 nf 32 guard 0 conn_gates 1 viagate 0}
-device m_outn sg13_lv_nmos [dict merge $output_switch {topc 1 botc 0}] $centre [expr {$axis + 5.195}]
-device m_outp sg13_lv_nmos [dict merge $output_switch {topc 0 botc 1}] $centre [expr {$axis - 5.195}]
-for {set index -16} {$index <= 16} {incr index} {
-    set x [expr {$centre + 0.51 * $index}]
-    if {$index % 2} {
-        paint_box v2 [expr {$x - 0.1}] [expr {$axis + 2.8}] [expr {$x + 0.1}] [expr {$axis + 4.7}]
-        paint_box v2 [expr {$x - 0.1}] [expr {$axis - 4.7}] [expr {$x + 0.1}] [expr {$axis - 2.8}]
-    } else {
-        paint_box v2 [expr {$x - 0.1}] [expr {$axis + 5.4}] [expr {$x + 0.1}] [expr {$axis + 7.3}]
-        paint_box v2 [expr {$x - 0.1}] [expr {$axis - 7.3}] [expr {$x + 0.1}] [expr {$axis - 5.4}]
+# The vbn column passes under the p plate and the ifp band, so a stub of
+# the same length, turned half a turn, goes up under the n side to match it.
+set stub [expr {2 * $centre - 71.5}]
+via 1 [expr {$stub - 0.1}] [expr {$axis + 1.19}] [expr {$stub + 0.1}] [expr {$axis + 1.39}]
+paint_box m2 [expr {$stub - 0.2}] [expr {$axis - 1.45}] [expr {$stub + 0.2}] [expr {$height - 0.16}]
+
+# output switches, 16 fingers of 10 um: odd strips on the source plate,
+# even strips down or out to the output band
+set output_switch {w 10 l 0.13 nf 16 guard 0 conn_gates 1 viagate 0}
+set outp_x [expr {$centre - $switch_offset}]
+set outn_x [expr {$centre + $switch_offset}]
+device m_outp sg13_lv_nmos [dict merge $output_switch {topc 1 botc 0}] $outp_x [expr {$axis + 0.095}]
+device m_outn sg13_lv_nmos [dict merge $output_switch {topc 0 botc 1}] $outn_x [expr {$axis - 0.095}]
+foreach {side middle} [list 1 $outp_x -1 $outn_x] {
+    for {set index -8} {$index <= 8} {incr index} {
+        set x [expr {$middle + $side * 0.51 * $index}]
+        if {$index % 2} {
+            paint_box v2 [expr {$x - 0.1}] [expr {$axis - $side * 1.8}] [expr {$x + 0.1}] [expr {$axis - $side * 4.7}]
+        } else {
+            paint_box m2 [expr {$x - 0.1}] [expr {$axis - $side * 4.8}] [expr {$x + 0.1}] [expr {$axis - $side * 7.3}]
+            paint_box v2 [expr {$x - 0.1}] [expr {$axis - $side * 5.4}] [expr {$x + 0.1}] [expr {$axis - $side * 7.2}]
+        }
     }
 }
-paint_box m3 $plate_left [lindex $ifn_track 0] $width [lindex $ifn_track 1]
-paint_box m3 $plate_left [lindex $ifp_track 0] $width [lindex $ifp_track 1]
 
-# enable: both gate bars out to a metal2 column at the right
+# enable: a gate bar above and one below, across the whole region, to a
+# metal2 column at each end, the left one beside m_outp as the right one
+# is beside m_outn
 set column 90.2
+set left_column [expr {2 * $centre - $column}]
 foreach side {1 -1} {
-    set inner [expr {$axis + $side * 7.74}]
-    set outer [expr {$axis + $side * 8.04}]
-    paint_box m1 [expr {$centre - 8.16}] [expr {min($inner, $outer)}] [expr {$column + 0.2}] [expr {max($inner, $outer)}]
-    via 1 [expr {$column - 0.1}] [expr {min($inner, $outer) + 0.05}] [expr {$column + 0.1}] [expr {max($inner, $outer) - 0.05}]
+    set inner [expr {$axis + $side * 5.17}]
+    set outer [expr {$axis + $side * 5.47}]
+    paint_box m1 [expr {$left_column - 0.2}] $inner [expr {$column + 0.2}] $outer
+    foreach x [list $left_column $column] {
+        via 1 [expr {$x - 0.1}] [expr {min($inner, $outer) + 0.05}] [expr {$x + 0.1}] [expr {max($inner, $outer) - 0.05}]
+    }
 }
-paint_box m2 [expr {$column - 0.2}] 0 [expr {$column + 0.2}] [expr {$axis + 8.04}]
+paint_box m2 [expr {$column - 0.2}] 0 [expr {$column + 0.2}] [expr {$axis + 5.47}]
+paint_box m2 [expr {$left_column - 0.2}] [expr {$axis - 5.47}] [expr {$left_column + 0.2}] [expr {$height - 0.16}]
 pin enable m2 [expr {$column - 0.2}] 0 [expr {$column + 0.2}] 0.4
 
 # ports
@@ -228,8 +264,8 @@ pin ifn m3 [expr {$width - 0.5}] [lindex $ifn_track 0] $width [lindex $ifn_track
 pin vss m1 0.12 0.12 [expr {$width - 0.12}] 0.52
 
 # inner nets for probes
-mark source_p m3 [expr {$centre - 6.0}] [expr {$axis - 3.0}]
-mark source_n m3 [expr {$centre - 6.0}] [expr {$axis + 3.0}]
+mark source_p m3 40.0 [expr {$axis - 3.1}]
+mark source_n m3 40.0 [expr {$axis + 3.1}]
 
 select top cell
 writeall force

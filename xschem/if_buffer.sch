@@ -39,14 +39,14 @@ C {opin.sym} -300 60 2 0 {name=p3 lab=ifp}
 C {opin.sym} 620 60 0 0 {name=p4 lab=ifn}
 C {ipin.sym} -300 180 0 0 {name=p5 lab=vbn}
 C {iopin.sym} -300 300 2 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=m_folp l=0.13u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 -150 0 1 {name=m_foln l=0.13u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=m_folp l=0.13u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 -150 0 1 {name=m_foln l=0.13u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 -150 0 1 {name=l1 lab=vss}
 C {lab_pin.sym} 300 -150 0 0 {name=l2 lab=vss}
 C {lab_wire.sym} -30 0 0 0 {name=l9 lab=source_p}
 C {lab_wire.sym} 390 0 0 0 {name=l10 lab=source_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 30 0 0 {name=m_outp l=0.13u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 30 0 1 {name=m_outn l=0.13u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 30 0 0 {name=m_outp l=0.13u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 30 0 1 {name=m_outn l=0.13u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -40 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 400 30 0 0 {name=l12 lab=vss}
 C {lab_pin.sym} 520 30 0 1 {name=l13 lab=enable}
