@@ -3,7 +3,7 @@ source $here/marks.tcl
 
 # load segment lengths, r_load_p trimmed against r_load_n to centre the offset
 set load_n_length 3.6
-set load_p_length 3.505
+set load_p_length 3.50
 
 foreach stale [glob -nocomplain lo_limiter.mag lo_limiter.gds] {
     file delete $stale

@@ -18,8 +18,8 @@ C {sg13g2_pr/rppd.sym} -160 -470 0 0 {name=r_load_n w=2u l=3.6u m=1 b=0 body=vss
 T {about 0.5 kohm, pole
 well above the LO} -420 -530 0 0 0.2 0.2 {}
 N -160 -600 -160 -500 {lab=vdd}
-C {sg13g2_pr/rppd.sym} 160 -470 0 0 {name=r_load_p w=2u l=3.505u m=1 b=0 body=vss model=rppd spiceprefix=X}
-T {2.6 % shorter than r_load_n, so its
+C {sg13g2_pr/rppd.sym} 160 -470 0 0 {name=r_load_p w=2u l=3.5u m=1 b=0 body=vss model=rppd spiceprefix=X}
+T {2.8 % shorter than r_load_n, so its
 pole sits higher and takes out the
 balun's phase lag, trimmed on the
 extracted cell} 200 -580 0 0 0.2 0.2 {}
