@@ -17,6 +17,9 @@ LAYOUTS = $(EXTRACTED) thuvex
 # the netlists that the records run, named in each record's header
 VIEWS = every cell extracted from its layout
 CORES = transistors, $(VIEWS)
+# the commit a record was made from, dirty when a source differs from it; the
+# records in runs/ are left out, since each record writes one of them
+SOURCE = $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- . ':(exclude)runs' 2>/dev/null || echo -dirty)
 
 .PHONY: netlist layout model extracted lo-drive iip3-model sim check-measure test if2mhz wake standby-long crossings redraw clean
 
@@ -106,7 +109,7 @@ if2mhz: extracted build/if2mhz/.spiceinit
 	tclsh tcl/measure.tcl if2mhz build/if2mhz/if2mhz.raw -settle 20e-9 -fif 2e6 > build/if2mhz/figures.txt
 	{ echo "# make if2mhz: benches/if2mhz.sp at tt, $(VIEWS), then"; \
 	  echo "# tclsh tcl/measure.tcl if2mhz build/if2mhz/if2mhz.raw -settle 20e-9 -fif 2e6"; \
-	  echo "# source $$(git describe --always --dirty 2>/dev/null || echo unknown), $$(date -u +%Y-%m-%d)"; \
+	  echo "# source $(SOURCE), $$(date -u +%Y-%m-%d)"; \
 	  cat build/if2mhz/figures.txt; } > build/if2mhz/record.txt
 	@mkdir -p runs
 	cp build/if2mhz/record.txt runs/if2mhz.txt
@@ -121,7 +124,7 @@ wake: extracted build/wake/.spiceinit
 	fi
 	{ echo "# make wake: benches/wake_lo.sp at tt, $(VIEWS),"; \
 	  echo "# LO at 0 dBm from 0 ns, enable and iref raised together at 100 ns, high-gain range"; \
-	  echo "# source $$(git describe --always --dirty 2>/dev/null || echo unknown), $$(date -u +%Y-%m-%d)"; \
+	  echo "# source $(SOURCE), $$(date -u +%Y-%m-%d)"; \
 	  echo "# wake SOURCE CORNER RANGE time_ns offset_mv common_v, each the mean of 10 LO periods"; \
 	  cat build/wake/wake_table.txt; } > build/wake/record.txt
 	@mkdir -p runs
@@ -141,7 +144,7 @@ standby-long: extracted build/standby_long/.spiceinit
 	fi
 	{ echo "# make standby-long: benches/standby_long.sp ahead of benches/standby.sp, ngspice -b -D stop=530n,"; \
 	  echo "# ff_cold, $(VIEWS), enable low, LO off to 30 ns and on at 0 dBm to 530 ns"; \
-	  echo "# source $$(git describe --always --dirty 2>/dev/null || echo unknown), $$(date -u +%Y-%m-%d)"; \
+	  echo "# source $(SOURCE), $$(date -u +%Y-%m-%d)"; \
 	  echo "# stress_first is the widest device voltage over 30 to 60 ns, stress_last over 500 to 530 ns"; \
 	  grep -E '^(standby_ua|standby_stress_v|stress_first|stress_last) ' build/standby_long/ngspice.log; } > build/standby_long/record.txt
 	@mkdir -p runs
@@ -183,9 +186,9 @@ iip3-model: netlist layout model
 	signoff sim benches/iip3_model.toml iip3 --samples 0 > build/iip3_model/signoff.txt 2>&1; \
 	status=$$?; \
 	{ echo "# make iip3-model: signoff sim benches/iip3_model.toml iip3 --samples 0, which runs"; \
-	  echo "# tclsh tcl/model.tcl iip3 at each corner: the block fit on extracted lo_balun, switch_pair"; \
-	  echo "# and rf_gm and schematic lo_limiter, bias_tree and if_buffer, then benches/iip3.sp on the Verilog-A model"; \
-	  echo "# source $$(git describe --always --dirty 2>/dev/null || echo unknown), $$(date -u +%Y-%m-%d), signoff exit $$status"; \
+	  echo "# tclsh tcl/model.tcl iip3 at each corner: the block fit with $(VIEWS),"; \
+	  echo "# then benches/iip3.sp on the Verilog-A model"; \
+	  echo "# source $(SOURCE), $$(date -u +%Y-%m-%d), signoff exit $$status"; \
 	  for corner in tt ss_hot ss_cold ff_cold; do \
 		cat build/signoff/iip3_model.sim.iip3/spec/iip3/$$corner/iip3.txt 2>/dev/null \
 			|| echo "# $$corner failed (build/signoff/iip3_model.sim.iip3/spec/iip3/$$corner)"; \
@@ -207,7 +210,7 @@ lo-drive: extracted
 	{ echo "# make lo-drive: benches/lo_drive.sp at tt with ngspice -b -D lodbm=LEVEL, then"; \
 	  echo "# tclsh tcl/measure.tcl zeroif build/lo_drive/dbmLEVEL -settle 16e-9"; \
 	  echo "# $(CORES)"; \
-	  echo "# source $$(git describe --always --dirty 2>/dev/null || echo unknown), $$(date -u +%Y-%m-%d)"; } > build/lo_drive/record.txt
+	  echo "# source $(SOURCE), $$(date -u +%Y-%m-%d)"; } > build/lo_drive/record.txt
 	status=0; for level in $(LO_LEVELS); do \
 		if [ "$$(cat build/lo_drive/dbm$$level/exit.txt)" = 0 ] \
 				&& tclsh tcl/measure.tcl zeroif build/lo_drive/dbm$$level -settle 16e-9 > build/lo_drive/dbm$$level/figures.txt 2>&1; then \
@@ -234,7 +237,7 @@ crossings: netlist layout
 	{ echo "# make crossings: signoff sim benches/crossings.toml BENCH --corner CORNERS --samples 0, for each bench,"; \
 	  echo "# at $(CROSSINGS), and standby also at ff_hot_high"; \
 	  echo "# $(VIEWS)"; \
-	  echo "# source $$(git describe --always --dirty 2>/dev/null || echo unknown), $$(date -u +%Y-%m-%d)"; } > build/crossings/record.txt
+	  echo "# source $(SOURCE), $$(date -u +%Y-%m-%d)"; } > build/crossings/record.txt
 	for bench in idle zeroif compress lo_balun switch_pair gm standby; do \
 		if [ $$bench = standby ]; then corners=$(STANDBY_CROSSINGS); else corners=$(CROSSINGS); fi; \
 		signoff sim benches/crossings.toml $$bench --corner $$corners --samples 0 > build/crossings/$$bench.txt 2>&1; \
@@ -261,7 +264,7 @@ endef
 
 # $(call record_ranges,FOLDER,RECORD,MEASUREMENT), the measurement naming $$range
 define record_ranges
-@echo "# source $$(git describe --always --dirty 2>/dev/null || echo unknown), $$(date -u +%Y-%m-%d)" >> $(1)/record.txt
+@echo "# source $(SOURCE), $$(date -u +%Y-%m-%d)" >> $(1)/record.txt
 @status=0; for range in $(RANGES); do \
 	code=$$(cat $(1)/$$range.exit); \
 	if [ "$$code" != 0 ] || grep -qi error $(1)/$$range.log; then \
@@ -298,7 +301,7 @@ redraw: netlist
 	@mkdir -p build/redraw/home/.xschem runs
 	{ echo "# make redraw: netgen lvs of each schematic of $(REPLACED), changed by tcl/redraw.tcl"; \
 	  echo "# with tests/cases/redraw/CELL.txt, against build/xschem/CELL.spice"; \
-	  echo "# source $$(git describe --always --dirty 2>/dev/null || echo unknown), $$(date -u +%Y-%m-%d)"; } > build/redraw/record.txt
+	  echo "# source $(SOURCE), $$(date -u +%Y-%m-%d)"; } > build/redraw/record.txt
 	for cell in $(REDRAWN); do \
 		git show $(REPLACED):xschem/$$cell.sch > build/redraw/$$cell.sch && \
 		git show $(REPLACED):xschem/$$cell.sym > build/redraw/$$cell.sym && \
