@@ -27,7 +27,11 @@ rifn ifn vss 10k
 
 .control
 * -30 dBm available from 50 ohm is 20 mV open circuit; phase -1 is the RF-off run
-foreach range 0 1
+* one range a run with ngspice -D ranges=N, both by default
+if $?ranges = 0
+  set ranges = ( 0 1 )
+end
+foreach range $ranges
   if $range = 0
     set name = hg
   else
@@ -47,7 +51,7 @@ foreach range 0 1
     reset
     save v(rf) v(ifp) v(ifn)
     * 8 ps steps read the gains within 0.01 dB of 4 ps
-    tran 1p 22n 0 8p
+    tran 1p 18n 0 8p
     write {$name}_{$run}.raw v(rf) v(ifp) v(ifn)
     destroy all
   end

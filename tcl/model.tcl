@@ -96,6 +96,33 @@ proc model::simulate {dir deck} {
     finish [start $dir $deck] $dir $run
 }
 
+# one ngspice run a range, side by side; extra options go to the first range's run
+proc model::start_ranges {dir deck {first {}}} {
+    set base [file rootname [file tail $deck]]
+    set runs {}
+    foreach range {hg hl} index {0 1} options [list $first {}] {
+        lappend runs ${base}_$range [start $dir $deck ${base}_$range \
+                [concat [list -D ranges=$index] $options]]
+    }
+    return $runs
+}
+
+proc model::finish_ranges {dir runs} {
+    set problems {}
+    foreach {run channel} $runs {
+        if {[catch {finish $channel $dir $run} message]} {
+            lappend problems $message
+        }
+    }
+    if {[llength $problems]} {
+        fail [join $problems "; "]
+    }
+}
+
+proc model::simulate_ranges {dir deck {first {}}} {
+    finish_ranges $dir [start_ranges $dir $deck $first]
+}
+
 proc model::write_params {path values} {
     set channel [open $path w]
     foreach {name value} $values {
@@ -232,7 +259,7 @@ proc model::fit {header netlist dir} {
     set cells [list $header $netlist]
 
     deck [file join $root benches model gm.sp] [file join $dir gm.sp] $cells
-    simulate $dir gm.sp
+    simulate_ranges $dir gm.sp
     foreach range {hg hl} {
         set gm($range) [transconductance $dir $range]
     }
@@ -246,7 +273,7 @@ proc model::fit {header netlist dir} {
     write_params [file join $dir tail.spice] $tail
     deck [file join $root benches model switching.sp] [file join $dir switching.sp] \
             [concat $cells [list [file join $dir tail.spice]]]
-    simulate $dir switching.sp
+    simulate_ranges $dir switching.sp {-D load}
     set load [load $dir]
     foreach range {hg hl} {
         set sw($range) [switching $dir $range [dict get $tail irf_$range] [dict get $load rload]]
@@ -304,7 +331,7 @@ proc model::zeroif {dir includes {extra {}}} {
     file mkdir $dir
     spiceinit $dir $extra
     deck [file join $root benches zeroif.sp] [file join $dir zeroif.sp] $includes
-    return [start $dir zeroif.sp]
+    return [start_ranges $dir zeroif.sp]
 }
 
 proc model::bench {header netlist dir} {
@@ -314,17 +341,17 @@ proc model::bench {header netlist dir} {
     set mixer_dir [file join $dir mixer]
     set mixer_run [zeroif $mixer_dir [list $header $netlist [file join $root netlist thuvex.spice]]]
     if {[catch {fit $header $netlist [file join $dir fit]} params details]} {
-        catch {finish $mixer_run $mixer_dir zeroif}
+        catch {finish_ranges $mixer_dir $mixer_run}
         return -options $details $params
     }
-    finish $mixer_run $mixer_dir zeroif
-    set mixer [measure::zeroif $mixer_dir {-settle 16e-9}]
+    finish_ranges $mixer_dir $mixer_run
+    set mixer [measure::zeroif $mixer_dir {-settle 12e-9}]
 
     set model_dir [file join $dir model]
     set osdi [file join $root build model thuvex.osdi]
     set model_run [zeroif $model_dir [list $header [file join $dir fit model.spice]] [list $osdi]]
-    finish $model_run $model_dir zeroif
-    set model [measure::zeroif $model_dir {-settle 16e-9}]
+    finish_ranges $model_dir $model_run
+    set model [measure::zeroif $model_dir {-settle 12e-9}]
 
     foreach range {hg hl} {
         set error($range) [expr {[dict get $model gain_${range}_db] - [dict get $mixer gain_${range}_db]}]

@@ -33,7 +33,11 @@ rifn ifn vss 10k
 * level 0 is RF off, for the LO's own share of the tail current, then
 * open-circuit amplitudes from -36 to -16 dBm in the high-gain range and
 * from -30 to -7 dBm in the high-linearity range
-foreach range 0 1
+* one range a run with ngspice -D ranges=N, both by default
+if $?ranges = 0
+  set ranges = ( 0 1 )
+end
+foreach range $ranges
   if $range = 0
     set name = hg
     set amplitudes = ( 0 0.01 0.04 0.1 )

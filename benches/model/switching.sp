@@ -34,14 +34,22 @@ rifn ifn vss 10k
 .options method=gear reltol=1e-4
 
 .control
-* load with the LO at rest, in the high-gain range's bias
-op
-ac dec 20 1meg 20g
-let zd = v(ifxp) - v(ifxn)
-write load.raw zd
-destroy all
+* one range a run with ngspice -D ranges=N (add -D load to one of them), both by default
+if $?ranges = 0
+  set ranges = ( 0 1 )
+  set load
+end
 
-foreach range 0 1
+* load with the LO at rest, in the high-gain range's bias
+if $?load
+  op
+  ac dec 20 1meg 20g
+  let zd = v(ifxp) - v(ifxn)
+  write load.raw zd
+  destroy all
+end
+
+foreach range $ranges
   if $range = 0
     set name = hg
   else
