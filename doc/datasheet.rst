@@ -42,9 +42,8 @@ enable low, bias_tree opens the reference and takes every bias to its rail,
 lo_balun opens the vsw divider and clamps the LO pin, and if_buffer opens a
 series switch between each follower and its output.
 
-lo_balun, switch_pair and rf_gm are drawn in Magic (doc/layout_lo_balun.png,
-doc/layout_switch_pair.png, doc/layout_rf_gm.png). lo_limiter, bias_tree and
-if_buffer are schematics with estimated wire loads.
+Every cell is drawn in Magic, and so is the whole mixer, which places the six
+cells and wires them (Layout, below).
 
 Ports
 -----
@@ -86,11 +85,9 @@ Electrical characteristics
 --------------------------
 
 Unless a row says otherwise, the figures come from ``signoff run
-signoff/thuvex.toml`` in ``.ci/run`` on commit f232f94 (SIGNOFF OPEN: every
+signoff/thuvex.toml`` in ``.ci/run`` on commit a0201e4 (SIGNOFF OPEN: every
 row met but the standby stress at ff_cold, which is listed in
-signoff/pending), with lo_balun,
-switch_pair and rf_gm extracted from their layouts and lo_limiter, bias_tree
-and if_buffer on their schematics. Gain is the zero-IF conversion voltage gain from the RF pin to the
+signoff/pending), with every cell extracted from its layout. Gain is the zero-IF conversion voltage gain from the RF pin to the
 differential IF, RF and LO at 2.44 GHz, from the IF DC at 0 and 90 degrees of
 RF phase less an RF-off run, with -30 dBm available at the RF source. The
 offset and mismatch rows take 30 fixed seeds.
@@ -98,42 +95,44 @@ offset and mismatch rows take 30 fixed seeds.
 ============================================== ======= ======= ======= ====== ================= =============
 Parameter                                      Minimum Typical Maximum Unit   Limit             Worst corner
 ============================================== ======= ======= ======= ====== ================= =============
-Conversion gain, high-gain range               13.96   16.19   17.75   dB     at least 10       ss_hot
-Conversion gain, high-linearity range          4.87    6.22    6.99    dB                       ss_hot
-Gain step between the ranges                   9.09    9.96    10.76   dB     8 to 12           ss_hot
-Input P1dB, high-linearity range (available)   -9.35   -6.76   -6.72   dBm    at least -10      ss_cold
-Balun phase error at 2.44 GHz                  2.81    3.19    4.33    deg    at most 6         ss_hot
-Balun phase error, 30 seeds at tt              2.70            3.68    deg    at most 6
-Balun amplitude imbalance (stretch)            0.01    0.08    0.41    dB     at most 0.5       ff_cold
-IF offset, 30 seeds at tt                      1.59            14.41   mV     at most 30
-IF offset, 30 seeds at every corner            0.56            17.32   mV     at most 30        ss_cold
-Supply power, high-linearity range, LO on              9.48            mW     at most 11 at tt
-Supply power, high-gain range, LO on           7.95    9.98    11.91   mW
-Noise figure, SSB, high gain, estimate         14.29   15.37   17.01   dB     at most 14        ss_hot
+Conversion gain, high-gain range               14.14   16.39   17.97   dB     at least 10       ss_hot
+Conversion gain, high-linearity range          5.14    6.51    7.37    dB                       ss_hot
+Gain step between the ranges                   8.99    9.88    10.59   dB     8 to 12           ss_hot
+Input P1dB, high-linearity range (available)   -9.17   -6.51   -6.44   dBm    at least -10      ss_cold
+Balun phase error at 2.44 GHz                  2.98    3.35    4.52    deg    at most 6         ss_hot
+Balun phase error, 30 seeds at tt              2.96            3.91    deg    at most 6
+Balun amplitude imbalance (stretch)            0.01    0.09    0.42    dB     at most 0.5       ff_cold
+IF offset, 30 seeds at tt                      1.09            14.88   mV     at most 30
+IF offset, 30 seeds at every corner            0.99            19.43   mV     at most 30        ss_cold
+Supply power, high-linearity range, LO on              9.50            mW     at most 11 at tt
+Supply power, high-gain range, LO on           7.97    9.99    11.92   mW
+Noise figure, SSB, high gain, estimate         14.29   15.38   17.01   dB     at most 14        ss_hot
 ============================================== ======= ======= ======= ====== ================= =============
 
 The balun figures are read at the balun's outputs, lop and lon, where the
-limiter loads them. Supply power at the other corners is 7.50 to 11.36 mW in
+limiter loads them. Supply power at the other corners is 7.53 to 11.38 mW in
 the high-linearity range, the highest at ff_cold. The limiter takes 2.4 mW
-at tt: the signoff run on commit 0fef087, before it, gave 7.05 mW there. The offset's sample standard deviation over the 30 seeds is 6.5 to
-8.3 mV per range, with the worst sample 17.32 mV at ss_cold, 16.20 mV at
-ss_hot and 14.51 mV at ff_cold (a scratch reading of the run's idle
+at tt: the signoff run on commit 0fef087, before it, gave 7.05 mW there. The offset's sample standard deviation over the 30 seeds is 6.3 to
+7.9 mV per range, with the worst sample 19.43 mV at ss_cold, 14.53 mV at
+ss_hot and 13.68 mV at ff_cold (a scratch reading of the run's idle
 figures). Runs of 60 seeds at tt give 5.9 mV before the power-down and
 7.1 mV after it, and the 30 seeds before gave 4.4 to 5.6 mV
 (doc/design_notes.rst, IF offset spread over the seeds). Without mismatch the
-offset is at most 3.5 mV at the four corners
-and at most 4.5 mV at the five crossings of ``make crossings``
-(runs/crossings.txt, commit a360a6a, extracted cores). There every row of
-benches/crossings.toml holds but three, which are listed in
-signoff/pending: the stress row at ff, -20 C and 1.32 V with the slow
-passives, 1.3225 V in the first LO period and 1.31 V after it, the standby
+offset is at most 4.4 mV at the four corners (4.44 mV on the drawn whole
+mixer, signoff/mixer.toml)
+and at most 3.8 mV at the five crossings of ``make crossings``
+(runs/crossings.txt, commit e8417a2, every cell extracted). There every row
+of benches/crossings.toml holds but two, which are listed in
+signoff/pending: the standby
 current at ff and 85 C, and the standby stress at the two 1.32 V crossings
 (see Power-down). The worst of 30 seeds at ff,
-85 C and 1.08 V is 14.2 mV, with a standard deviation of 6.6 to 6.8 mV
+85 C and 1.08 V was 14.2 mV, with a standard deviation of 6.6 to 6.8 mV
 (``signoff sim benches/crossings.toml idle --corner ff_hot_low --samples
-30`` on commit dd8ded4, scratch reading of its figures). The balun's imbalance reaches 0.56 dB at that crossing in the
-balun's block bench (0.47 dB in the idle bench), over the stretch goal's
-0.5 dB, which the specification sets at its four corners only.
+30`` on commit dd8ded4, with lo_limiter, bias_tree and if_buffer on their
+schematics, scratch reading of its figures); it was not rerun with every
+cell drawn. The balun's imbalance reaches 0.46 dB at that crossing in the
+idle bench, under the stretch goal's 0.5 dB, which the specification sets
+at its four corners only.
 
 The noise figure row is a stretch goal of the specification, like the
 imbalance row. It is an estimate from two .noise runs with the LO held at
@@ -143,8 +142,8 @@ misses the specification's stretch goal of 14 dB.
 Linearity
 ~~~~~~~~~
 
-``make iip3`` (runs/iip3.txt, commit a360a6a) runs two equal tones at 2.47 and 2.48 GHz
-against the 2.44 GHz LO on the transistors at tt with the extracted cores.
+``make iip3`` (runs/iip3.txt, commit e8417a2) runs two equal tones at 2.47 and 2.48 GHz
+against the 2.44 GHz LO on the transistors at tt with every cell extracted.
 The IF tones fall at 30 and 40 MHz and the third-order products at 20 and
 50 MHz, all inside the IF bandwidth, and each level is read over 100 ns, one
 period of the tone spacing. The intercept comes from lines of slope 1 and 3
@@ -153,15 +152,15 @@ fitted through four levels 3 dB apart.
 =================== ============ ============= ========= ========== ============
 Range               Tones (dBm)  IIP3          OIP3      Slope 1    Slope 3
 =================== ============ ============= ========= ========== ============
-High gain           -40 to -31   -5.2 dBm      0.0 dBV   0.99       2.72
-High linearity      -30 to -21   +2.8 dBm      -1.7 dBV  0.99       3.12
+High gain           -40 to -31   -4.1 dBm      +1.2 dBV  0.99       2.97
+High linearity      -30 to -21   +3.0 dBm      -1.3 dBV  0.99       3.01
 =================== ============ ============= ========= ========== ============
 
 OIP3 is given as the differential IF amplitude. ``make gain-power``
-(runs/gain_power.txt, commit a360a6a) steps the RF from -40 to 0 dBm in the
-zero-IF method on the same netlists and gives an input P1dB of -14.5 dBm in
-the high-gain range and -6.9 dBm in the high-linearity range (-6.76 dBm in
-the signoff run's compress bench). The gain at -40 dBm is 16.2 dB and 6.2 dB.
+(runs/gain_power.txt, commit e8417a2) steps the RF from -40 to 0 dBm in the
+zero-IF method on the same netlists and gives an input P1dB of -14.1 dBm in
+the high-gain range and -6.6 dBm in the high-linearity range (P1DB_TT dBm in
+the signoff run's compress bench). The gain at -40 dBm is 16.4 dB and 6.5 dB.
 
 .. image:: gain_power.png
 
@@ -171,14 +170,15 @@ IF output
 ~~~~~~~~~
 
 The outputs sit at a common mode set by the switch-drain level less one
-follower gate-source voltage. With the LO on it is 0.42 V (high gain) and
-0.39 V (high linearity) at tt, 0.30 to 0.36 V at ss_hot, 0.19 to 0.25 V at
-ss_cold and 0.54 to 0.57 V at ff_cold (idle benches of the run named above,
-mean of ifp and ifn from 16 to 22 ns). A next stage must accept 0.19 to
-0.57 V of input common mode. The IF pole of the switch-drain loads is 155 MHz at tt (the model
-bench's ac run of the extracted switch_pair in the run named above, 4.09
-kohm differential and 251 fF). The lowest switch-drain level at the
-high-linearity P1dB is 0.57 V at ss_cold,
+follower gate-source voltage. With the LO on it is 0.45 V (high gain) and
+0.42 V (high linearity) at tt, 0.33 to 0.39 V at ss_hot, 0.22 to 0.28 V at
+ss_cold and 0.57 to 0.60 V at ff_cold (idle benches of the run named above,
+mean of ifp and ifn from 12 to 18 ns, a scratch reading of their
+waveforms). A next stage must accept 0.22 to 0.60 V of input common mode.
+The IF pole of the switch-drain loads is 151 MHz at tt (the model bench's
+ac run of the extracted switch_pair in the run named above, 4.09 kohm
+differential and 257 fF). The lowest switch-drain level at the
+high-linearity P1dB is 0.567 V at ss_cold,
 which keeps the follower sinks saturated.
 
 Input match
@@ -187,16 +187,15 @@ Input match
 =============================== ======== ======== ======== ======== ====== ===========
 Parameter                       tt       ss_hot   ss_cold  ff_cold  Unit   Limit
 =============================== ======== ======== ======== ======== ====== ===========
-LO return loss, small signal    11.67    11.41    11.85    11.89    dB     at least 10
-RF return loss, high gain       16.03    15.09    16.40    14.83    dB     at least 10
-RF return loss, high linearity  19.36    17.46    20.54    17.43    dB     at least 10
-LO return loss, 0 dBm drive     6.16     5.92     5.95     6.65     dB     stated
+LO return loss, small signal    11.65    11.40    11.83    11.87    dB     at least 10
+RF return loss, high gain       16.04    15.10    16.42    14.84    dB     at least 10
+RF return loss, high linearity  19.39    17.46    20.56    17.43    dB     at least 10
+LO return loss, 0 dBm drive     6.15     5.91     5.93     6.63     dB     stated
 =============================== ======== ======== ======== ======== ====== ===========
 
 The small-signal rows come from the match bench, an .ac run at 2.44 GHz
 with 50 ohm ports at the operating point with the LO off, in the signoff
-run named at the head of this section (extracted lo_balun, switch_pair and
-rf_gm). The LO pin is the common-gate input of the
+run named at the head of this section (every cell extracted). The LO pin is the common-gate input of the
 balun, whose 1/gm sets the real part near 50 ohm, behind 8.1 pF of c_in. The
 RF pin is the 50 ohm rppd termination in parallel with the coupling
 capacitor and the transconductor's gates. The last row is the fundamental at
@@ -208,16 +207,16 @@ holds over the LO range below.
 LO drive
 ~~~~~~~~
 
-``make lo-drive`` (runs/lo_drive.txt, commit a360a6a) runs the zero-IF
-bench at tt on the extracted cores for four LO levels. The limiter holds the
+``make lo-drive`` (runs/lo_drive.txt, commit e8417a2) runs the zero-IF
+bench at tt with every cell extracted for four LO levels. The limiter holds the
 switch-gate swing, so the gain moves by 0.2 dB at most over the range.
 
 ================ ========= ========= ========= ========= ======
 LO available     -6        -3        0         +3        dBm
 ================ ========= ========= ========= ========= ======
-High-gain gain   16.00     16.13     16.19     16.17     dB
-High-linearity   6.11      6.20      6.22      6.20      dB
-Gain step        9.90      9.93      9.96      9.97      dB
+High-gain gain   16.19     16.33     16.39     16.38     dB
+High-linearity   6.38      6.48      6.51      6.49      dB
+Gain step        9.81      9.85      9.88      9.89      dB
 ================ ========= ========= ========= ========= ======
 
 Power-down
@@ -240,25 +239,24 @@ sees more than 1.21 V at tt.
 ================================================ ======== ======== ======== ======== ====== ===========
 Parameter                                        tt       ss_hot   ss_cold  ff_cold  Unit   Limit
 ================================================ ======== ======== ======== ======== ====== ===========
-Standby current, vdd and iref, LO off            0.087    0.167    0.002    0.109    uA     at most 1
+Standby current, vdd and iref, LO off            0.092    0.173    0.002    0.111    uA     at most 1
 Widest device voltage, LO left on at 0 dBm       1.207    1.110    1.148    1.325    V      at most 1.32
-Wake-up time, every bias node within 1 %         52.3     61.0     63.7     43.2     ns     at most 1000
-Overshoot of vg_a and vg_b after wake-up         0.09     0.06     0.07     0.15     %      at most 10
+Wake-up time, every bias node within 1 %         52.4     61.5     63.6     43.1     ns     at most 1000
+Overshoot of vg_a and vg_b after wake-up         0.10     0.06     0.07     0.16     %      at most 10
 ================================================ ======== ======== ======== ======== ====== ===========
 
 The rows come from the signoff run named under Electrical characteristics
-(extracted lo_balun, switch_pair and rf_gm, the other cells on their
-schematics). The standby bench starts in power-down, reads the
+(every cell extracted). The standby bench starts in power-down, reads the
 supply current plus any current into the iref pin over 20 to 30 ns with the
 LO off, then runs the LO at 0 dBm for 30 ns. Its reference is a 50 uA mirror
 that stays on. The widest device voltage at ff_cold, 1.325 V, misses the
 1.32 V of its project row, because the supply there is itself 1.32 V and the
 LO left at the pin puts a few mV of ripple on the balun loads above it. The
-row is listed in signoff/pending. ``make standby-long`` (runs/standby_long.txt)
-runs 500 ns of LO at ff_cold, and the widest voltage over its last 30 ns is
+row is listed in signoff/pending. ``make standby-long`` (runs/standby_long.txt,
+commit e8417a2) runs 500 ns of LO at ff_cold, and the widest voltage over its last 30 ns is
 no higher than over its first 30 ns. At ff, 85 C and 1.32 V, outside the
-characterised corners, the standby current is 4.07 uA, and 3.47 uA at ff,
-85 C and 1.08 V (``make crossings``, runs/crossings.txt, commit a360a6a).
+characterised corners, the standby current is 4.28 uA, and 3.66 uA at ff,
+85 C and 1.08 V (``make crossings``, runs/crossings.txt, commit e8417a2).
 It is subthreshold leakage: scratch runs with each cell on its own supply put
 2.2 uA of the 3.23 uA of the record before the output switches (commit
 5a5391a) in lo_balun, and the switches add 0.84 uA between the two records.
@@ -268,14 +266,14 @@ iref with 1 ns edges in three orders: together, iref 100 ns early and iref
 100 ns late. The wake-up time is counted from the later edge until vbn, vbp,
 vg_a, vg_b, vsw, the balun's common-source bias, the limiter's bias, the tail
 and the IF common mode stay within 1 % of their final values. The table gives
-the worst order. The LO-on settling after that is the 16 ns of the settle
+the worst order. The LO-on settling after that is the 12 ns of the settle
 bench, so the IF is usable about 80 ns after the later edge.
 
 .. image:: wake.png
 
-``make wake`` (runs/wake.txt) runs the wake-up at tt with the LO on from the
+``make wake`` (runs/wake.txt, commit e8417a2) runs the wake-up at tt with the LO on from the
 start, enable and iref raised together at 100 ns. The IF offset swings to
-about -4 mV 40 ns after the edge and is within 0.01 mV of its final value
+about -4.6 mV 41 ns after the edge and is within 0.01 mV of its final value
 70 ns after it.
 
 Characteristics over corners
@@ -290,8 +288,9 @@ Characteristics over corners
 The three plots are drawn by ``make plots`` (tcl/plots.tcl) from the
 values.csv of the signoff run named above. The same command draws the two
 linearity plots from runs/gain_power.txt and runs/iip3.txt, and the pictures
-of the cores from the flat copies that ``make check-rules`` writes of their
-layouts, each drawn in the commit that last changed its layout script.
+of the cells and of the whole mixer (Layout, below) from the flat copies that
+``make check-rules`` writes of their layouts, each drawn in the commit that
+last changed its layout script.
 
 Behavioural model
 -----------------
@@ -336,34 +335,87 @@ difference to 1 dB. The signoff run named above gives:
 ========= ============ ============ ============ ============
 Corner    High gain    High lin.    Error (hg)   Error (hl)
 ========= ============ ============ ============ ============
-tt        16.19        6.22         +0.27        +0.06
-ss_hot    13.96        4.87         +0.15        +0.11
-ss_cold   17.75        6.99         +0.48        +0.35
-ff_cold   16.17        6.43         +0.07        -0.15
+tt        16.39        6.51         +0.34        +0.12
+ss_hot    14.14        5.14         +0.21        +0.15
+ss_cold   17.97        7.37         +0.53        +0.43
+ff_cold   16.35        6.68         +0.15        -0.10
 ========= ============ ============ ============ ============
 
-The gains are the transistors' (extracted cores), the errors are the model
-less the transistors. The largest error, +0.48 dB at ss_cold in the
+The gains are the transistors' (every cell extracted), the errors are the
+model less the transistors. The largest error, +0.53 dB at ss_cold in the
 high-gain range, is within the 1 dB of model_agreement. The model has no
 lo_limiter of its own: its switching function is fitted from the switching
 bench, which drives the switch gates through the limiter as the mixer does.
 
-``make iip3-model`` (runs/iip3_model.txt, commit a360a6a) runs the two-tone
-bench on the model at each corner. The model's intercept is 2.6 dB (high
-gain) and 1.8 dB (high linearity) above the transistors at tt (-2.6 and
+``make iip3-model`` (runs/iip3_model.txt, commit e8417a2) runs the two-tone
+bench on the model at each corner. The model's intercept is 1.8 dB (high
+gain) and 1.7 dB (high linearity) above the transistors at tt (-2.3 and
 +4.7 dBm), because its
 cubic is the transconductor's alone and the switches and followers add
 third-order products of their own. Use the transistor figures above for
 linearity, and the model for gain, range, IF pole and compression of the
 transconductor.
 
+Layout
+------
+
+The whole mixer, layout/thuvex.tcl, is 214 by 352 um (75,341 um2 as signoff
+measures it). The LO path runs down one centre line: lo_balun at the top,
+lo_limiter, switch_pair and rf_gm below it, with bias_tree to the left of
+rf_gm and if_buffer, turned upside down, to the right of switch_pair. lop and
+lon, and gatep and gaten, run straight between the cells as mirrored metal4
+pairs 4.08 um apart, each with a grounded metal4 wire on its outer side and
+nothing between them. rf_gm's tail meets switch_pair's in one via below the
+switch pair. vsw, vbn, enable and vbp cross the LO pair once each, both
+wires alike, in a channel between the limiter and the balun. The pins lie on
+the edges: lo (TopMetal1), rf, hilin, iref, enable and vdd on the left, ifp
+and ifn on the right, vss on the ring along the bottom.
+
+============ ============ =====================================================
+Cell         Size (um)    Matching
+============ ============ =====================================================
+lo_balun     122 x 201.4  LO paths and coupling capacitors mirrored about x = 0
+lo_limiter   33.8 x 32.5  pair interleaved A B B A B A A B with dummies, load
+                          segments in the pair's order, mirrored output paths
+switch_pair  32.4 x 21.1  common-centroid switches and loads, crossed filter halves
+rf_gm        86 x 86      interleaved transconductor groups
+if_buffer    91.6 x 18.5  followers and sinks interleaved with dummies
+bias_tree    40.4 x 60.3  mirror devices in one row with dummies, replica
+                          branches drawn alike
+============ ============ =====================================================
+
+The extracted mirror pairs of lop/lon and of gatep/gaten differ by at most
+0.08 fF over the whole path (lop against lon, to vsw), against the 0.2 fF
+of the symmetry row, and the tail carries 36.7 fF of wiring from both cells
+and the joint (signoff/mixer.toml). With the wires between the cells the
+offset without mismatch is within 0.05 mV of the figure from the leaf cells
+alone at each corner.
+
+.. image:: layout_thuvex.png
+
+.. image:: layout_lo_balun.png
+
+.. image:: layout_lo_limiter.png
+
+.. image:: layout_switch_pair.png
+
+.. image:: layout_rf_gm.png
+
+.. image:: layout_if_buffer.png
+
+.. image:: layout_bias_tree.png
+
 Integration
 -----------
 
 xschem/thuvex.sym places the mixer in an xschem testbench and netlists as
 netlist/thuvex.spice, which needs the six leaf netlists (build/xschem/ or
-the extracted cores). benches/example/thuvex_tb.sch is a testbench built on
-it, with 50 ohm RF and LO sources, the reference, the range pin and the next
-stage. ``make example`` runs it at tt with a 20 MHz IF on the schematic cores,
-and a run on the sources of commit dd8ded4 gave 62.7 mV of differential IF
-for 9.12 mV at the RF pin (16.7 dB).
+the extracted cells in build/extracted/). benches/example/thuvex_tb.sch is a
+testbench built on it, with 50 ohm RF and LO sources, the reference, the
+range pin and the next stage. ``make example`` runs it at tt with a 20 MHz IF
+on the schematic cells, and a run on the sources of commit a0201e4 gave
+63.6 mV of differential IF for 9.13 mV at the RF pin (16.9 dB). The drawn
+whole mixer, build/layout/thuvex.gds with its pins as in Layout above, is the
+view to place; its extraction (``signoff extract signoff/mixer.toml
+thuvex``, build/extracted/thuvex.spice) is a flat subcircuit thuvex with the
+same nine ports.

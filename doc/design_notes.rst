@@ -15,7 +15,8 @@ from the idle bench (LO on, RF off, both ranges), with a longer transient where
 the note says so, run outside CI on the netlists named. "Extracted" means that
 lo_balun, switch_pair and rf_gm are the capacitance extractions that signoff
 makes of the drawn cores, with lo_limiter, bias_tree and if_buffer on their
-schematics (lo_limiter only in the notes that follow its own).
+schematics (lo_limiter only in the notes that follow its own), up to the note
+"Limiter trim on the drawn cell". From that note on, every cell is extracted.
 
 Floating resistor bodies
 ------------------------
@@ -213,6 +214,14 @@ The settle bench compares the idle window with the last 6 ns of a 100 ns run.
 On the extracted cores it gives 0.07 mV at tt, 0.05 mV at ss_hot, 0.20 mV at
 ss_cold and 0.03 mV at ff_cold against the 0.5 mV row (``signoff run
 signoff/thuvex.toml`` on commit 8e1879f).
+
+With every cell drawn the idle bench became the largest cost of CI, so its
+window moved to 12 to 18 ns and its run to 18 ns. Read again from the 100 ns
+runs of the settle bench in ``.ci/run`` on commit f232f94, the 12 to 18 ns
+window differs from the end by 0.06 mV at tt, 0.10 mV at ss_hot, 0.18 mV at
+ss_cold and 0.02 mV at ff_cold, against 0.03, 0.02, 0.12 and 0.002 mV for 16
+to 22 ns and 0.38 mV at ss_cold for 10 to 16 ns. The settle bench now holds
+the 12 to 18 ns window against the 0.5 mV row at every corner.
 
 Common-source gate above the highest supply
 -------------------------------------------
@@ -853,3 +862,82 @@ stress at ff_cold is then 1.32 V, and the standby current 0.087 uA at tt
 and 0.167 uA at ss_hot. The enable_inverter fault moves to bias_tree, the
 one cell left with an enable inverter: its reference switch takes the
 inverter's output, and the standby bench reads 723 uA at tt.
+
+Limiter trim on the drawn cell
+------------------------------
+
+The schematic lo_limiter carried 5 fF on each drain and gate and 3 fF on its
+tail as estimated wire loads, and r_load_p was 1.7 % shorter than r_load_n
+(3.54 um against 3.6 um). The drawn cell splits each load into four parallel
+0.5 um segments placed in the pair's order, and its extraction puts 18.6 fF
+on the tail (6.2 fF to each drain) and 13.6 fF on each drain. With the drawn
+limiter extracted and the other two new cells still on their schematics,
+``signoff sim benches/crossings.toml idle --corner ss_cold_bcs --samples 0``
+gave 5.54 mV of offset without mismatch in the high-linearity range, over the
+5 mV row. The attempts, each read at the four corners with ``signoff sim
+signoff/thuvex.toml idle --samples 0`` and at the five crossings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - r_load_p
+     - Netlists
+     - Offset without mismatch, both ranges
+   * - 3.54 um
+     - lo_limiter extracted, if_buffer and bias_tree schematic
+     - -2.07 to 5.54 mV, over the row at ss, -20 C, 1.08 V, bcs
+   * - 3.50 um
+     - the same
+     - -3.93 to 3.88 mV
+   * - 3.50 um
+     - every cell extracted
+     - -4.40 to 3.79 mV (ss_cold high gain, ss_cold_bcs high linearity)
+   * - 3.505 um
+     - every cell extracted
+     - -3.92 to 4.21 mV
+
+3.505 um centres the spread, but its segments end off the 10 nm grid that
+their extension-block marks are drawn on, so KLayout's Rppd.d fails by 2.5 nm
+at each p segment. 3.50 um, 2.8 % shorter than r_load_n, is built. On the
+drawn whole mixer (signoff/mixer.toml, with the wires between the cells) the
+offset without mismatch is within 0.05 mV of the leaf cells' figure at each
+corner, -4.44 mV at worst (ss_cold, high gain).
+
+Extracted follower fingers in the run time
+------------------------------------------
+
+if_buffer was first drawn with the followers as 40 fingers of 2 um a side and
+the output switches as 32 fingers of 5 um a side. Magic extracts every finger
+as its own transistor, so the cell came out as 160 sg13_lv_nmos instances,
+where the schematic had six devices with ng. Three idle runs at tt started
+together (``signoff sim CONFIG idle --corner tt --samples 0``, 22 ns, on
+commit 86f0043 with the three new layout keys added to signoff/thuvex.toml,
+uncommitted, and two scratch copies of it without some of them) took 59 s with every cell extracted, 37 s with if_buffer
+on its schematic and 35 s with lo_limiter, if_buffer and bias_tree on their
+schematics. The idle bench runs 124 times in CI, which already took 28.6 of
+its 30 minutes. The followers are now 8 fingers of 10 um and the output
+switches 16 fingers of 10 um a side, 60 instances in all with the dummies,
+and the follower gain rose by 0.06 to 0.29 dB over the corners (block bench,
+-1.52 dB at worst, ss_cold).
+
+CI over its budget with every cell drawn
+----------------------------------------
+
+The first ``.ci/run`` with every cell drawn (commit 09c118b, clean clone,
+empty HOME) passed in 32.8 minutes, over the 30 minutes allowed on 8 cores.
+signoff/thuvex.toml ran its rows in 22.7 minutes and its faults in a further
+9.8 minutes. Each fault reruns its row at the four corners one after another,
+and two faults reran long benches: balun_bias the model bench, 2.4 minutes a
+corner with its block fits in series, and range_inverter the zero-IF bench,
+six 22 ns runs in one ngspice process, 8 minutes in all.
+
+Three changes followed. The model bench starts one ngspice run for each range
+side by side, for the transconductance and switching fits and for both
+zero-IF runs, and takes 78 s at tt on an idle machine (``signoff sim
+signoff/thuvex.toml model --corner tt``, 0.34 dB of model agreement). The
+zero-IF bench reads its gains from 12 to 18 ns of an 18 ns run. Read from
+the 22 ns runs of the CI run above, that window gives gains within 0.023 dB
+of the 16 to 22 ns window at every corner (-0.019 dB at ss_cold and
++0.023 dB at ff_cold, high linearity). The range_inverter fault moved to
+signoff/rf_gm.toml, where the block bench's transconductance step catches it
+at the four corners in 89 s. No corner, seed or row was cut.

@@ -330,13 +330,16 @@ proc plots::data_file {options name} {
     return [file normalize [file join [dict get $options -data] $name]]
 }
 
-# signoff's netlist column reads schematic as soon as one cell has no layout,
-# and signoff/thuvex.toml gives layouts to every drawn core, so a schematic
-# row there is the extracted cores with lo_limiter, bias_tree and if_buffer on
-# schematics
+# signoff's netlist column reads schematic as soon as one cell has no layout
+# (the older runs, with three cells on their schematics) and configured once
+# every cell of signoff/thuvex.toml has its layout
 proc plots::from_label {netlists} {
     set labels [lmap netlist $netlists {
-        expr {$netlist eq "schematic" ? "extracted cores" : $netlist}
+        switch -- $netlist {
+            schematic {string cat "extracted cores"}
+            configured {string cat "every cell extracted"}
+            default {set netlist}
+        }
     }]
     return "transistors, [join [lsort -unique $labels] {, }]"
 }

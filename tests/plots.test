@@ -155,4 +155,9 @@ foreach {name text pattern} {
     } -match glob -result $pattern
 }
 
+
+test plots-9.1 {the netlist column names what was simulated} -body {
+    list [plots::from_label {schematic}] [plots::from_label {configured}]
+} -result {{transistors, extracted cores} {transistors, every cell extracted}}
+
 finish
