@@ -940,4 +940,6 @@ the 22 ns runs of the CI run above, that window gives gains within 0.023 dB
 of the 16 to 22 ns window at every corner (-0.019 dB at ss_cold and
 +0.023 dB at ff_cold, high linearity). The range_inverter fault moved to
 signoff/rf_gm.toml, where the block bench's transconductance step catches it
-at the four corners in 89 s. No corner, seed or row was cut.
+at the four corners in 89 s. No corner, seed or row was cut. ``.ci/run`` on
+commit a0201e4 then took 28.6 minutes, and 28.4 minutes on commit 81743d4,
+whose configuration queues the seeds at every corner after the short benches.

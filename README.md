@@ -82,7 +82,7 @@ and the tests, the same as CI, are:
 
     make test
 
-`make test` netlists the schematics and the example testbench, draws the six cells and the whole mixer, compiles the Verilog-A model, runs the Tcl tests (`make check-measure`) and the project's own rule measurement (`make check-rules`), and then `signoff run` on every configuration in signoff/, all of them side by side, printing each log whole when they are done. CI runs .ci/run, which installs the Debian packages it needs, runs `make test` and prints signoff/pending. On commit a0201e4, .ci/run on a clean clone with an empty HOME took 28.6 minutes on 8 cores.
+`make test` netlists the schematics and the example testbench, draws the six cells and the whole mixer, compiles the Verilog-A model, runs the Tcl tests (`make check-measure`) and the project's own rule measurement (`make check-rules`), and then `signoff run` on every configuration in signoff/, all of them side by side, printing each log whole when they are done. CI runs .ci/run, which installs the Debian packages it needs, runs `make test` and prints signoff/pending. On commit a0201e4, .ci/run on a clean clone with an empty HOME took 28.6 minutes on 8 cores, and on commit 81743d4, which queues the seeds at every corner last and changes only documents otherwise, 28.4 minutes with the same figures.
 
 | Target | What it does |
 |---|---|
