@@ -51,7 +51,7 @@ layout: $(LAYOUTS:%=build/layout/%.gds)
 
 build/layout/thuvex.gds: $(EXTRACTED:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl layout/marks.tcl
+build/layout/%.gds: layout/%.tcl layout/marks.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@ (build/layout/$*.log)"; exit 1; }
@@ -221,7 +221,7 @@ lo-drive: extracted
 	done; cp build/lo_drive/record.txt runs/lo_drive.txt; cat runs/lo_drive.txt; exit $$status
 
 # block benches at tt on the extracted cores
-block-lo_balun block-switch_pair block-if_buffer block-bias_tree: netlist layout
+block-lo_balun block-lo_limiter block-switch_pair block-if_buffer block-bias_tree: netlist layout
 	signoff sim signoff/$(@:block-%=%).toml $(@:block-%=%) --corner tt
 
 block-rf_gm: netlist layout

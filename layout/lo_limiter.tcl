@@ -1,5 +1,6 @@
 set here [file dirname [file normalize [info script]]]
 source $here/marks.tcl
+source $here/draw.tcl
 
 # load segment lengths, r_load_p trimmed against r_load_n to centre the offset
 set load_n_length 3.6
@@ -11,27 +12,6 @@ foreach stale [glob -nocomplain lo_limiter.mag lo_limiter.gds] {
 drc off
 load lo_limiter
 box 0 0 0 0
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc via {layer x y {half 0.15}} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
-
-# inner nets that the whole mixer's benches probe
-proc mark {name layer x y} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-}
 
 # metal2 stub end on a metal3 track, long enough in y for the via2 endcap
 proc land {x y} {

@@ -1,5 +1,6 @@
 set here [file dirname [file normalize [info script]]]
 source $here/marks.tcl
+source $here/draw.tcl
 
 foreach stale [glob -nocomplain switch_pair.mag switch_pair.gds] {
     file delete $stale
@@ -7,21 +8,6 @@ foreach stale [glob -nocomplain switch_pair.mag switch_pair.gds] {
 drc off
 load switch_pair
 box 0 0 0 0
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc via {layer x y {half 0.15}} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
 
 # place a generated device with the centre of its own drawing at x y
 proc place {device name x y halfwidth halfheight params} {

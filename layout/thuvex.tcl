@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 foreach stale [glob -nocomplain thuvex.mag thuvex.gds] {
     file delete $stale
 }
@@ -17,11 +19,6 @@ foreach cell {lo_balun lo_limiter switch_pair rf_gm if_buffer bias_tree} {
 load thuvex
 box 0 0 0 0
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
 proc hwire {layer y1 y2 x1 x2} {
     rect $layer $x1 $y1 $x2 $y2
 }
@@ -37,17 +34,10 @@ proc stack {a b x y {half 0.2}} {
     }
 }
 
-proc pin {name layer x1 y1 x2 y2} {
+# a port on metal drawn at the top level
+proc edge_pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
-
-# inner nets named where the top level draws them
-proc mark {name layer x y} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
+    pin $name $layer $x1 $y1 $x2 $y2
 }
 
 proc place {cell name x y {turn ""}} {
@@ -181,7 +171,7 @@ mark vg_b metal3 -44.5 68.0
 
 # enable: pin, bias tree, balun's left edge, IF buffer's top edge
 set enable_pin 66.4
-pin enable metal3 $left [expr {$enable_pin - 0.15}] -85.8 [expr {$enable_pin + 0.15}]
+edge_pin enable metal3 $left [expr {$enable_pin - 0.15}] -85.8 [expr {$enable_pin + 0.15}]
 set balun_enable [expr {$balun_y + 40.4}]
 vwire metal4 -93.2 -92.8 [expr {$enable_pin - 0.15}] [expr {$balun_enable + 0.2}]
 stack 3 4 -93.0 $enable_pin 0.15
@@ -197,7 +187,7 @@ stack 2 3 110.4 $enable_y
 # vdd: pin on the bias tree's rail, a trunk up the left side to the limiter
 # and the balun, and across to the transconductor, switch pair and buffer
 set vdd_pin 75.6
-pin vdd metal3 $left [expr {$vdd_pin - 0.5}] -85.8 [expr {$vdd_pin + 0.5}]
+edge_pin vdd metal3 $left [expr {$vdd_pin - 0.5}] -85.8 [expr {$vdd_pin + 0.5}]
 set balun_vdd [expr {$balun_y + 32.7}]
 vwire metal4 -90.5 -89.5 [expr {$vdd_pin - 0.5}] [expr {$balun_vdd + 0.5}]
 stack 3 4 -90.0 $vdd_pin 0.3
@@ -232,13 +222,13 @@ rect metal1 16.0 94.0 20.5 96.0
 rect metal1 -46.4 50.0 -42.8 58.0
 
 # pins on the outer edges
-pin hilin metal3 $left 61.45 -85.8 61.75
-pin iref metal3 $left 63.05 -85.8 63.35
-pin rf metal2 $left 4.45 -39.5 5.45
-pin lo metal6 $left [expr {$balun_y + 55.5}] -60.4 [expr {$balun_y + 58.7}]
-pin ifp metal3 111.3 107.95 $right 110.05
-pin ifn metal3 111.3 95.25 $right 97.35
-pin vss metal1 -43.0 0.0 43.0 0.3
+edge_pin hilin metal3 $left 61.45 -85.8 61.75
+edge_pin iref metal3 $left 63.05 -85.8 63.35
+edge_pin rf metal2 $left 4.45 -39.5 5.45
+edge_pin lo metal6 $left [expr {$balun_y + 55.5}] -60.4 [expr {$balun_y + 58.7}]
+edge_pin ifp metal3 111.3 107.95 $right 110.05
+edge_pin ifn metal3 111.3 95.25 $right 97.35
+edge_pin vss metal1 -43.0 0.0 43.0 0.3
 
 select top cell
 save thuvex
