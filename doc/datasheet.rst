@@ -387,9 +387,11 @@ bias_tree    40.4 x 60.3  mirror devices in one row with dummies, replica
 The extracted mirror pairs of lop/lon and of gatep/gaten differ by at most
 0.08 fF over the whole path (lop against lon, to vsw), against the 0.2 fF
 of the symmetry row, and the tail carries 36.7 fF of wiring from both cells
-and the joint (signoff/mixer.toml). With the wires between the cells the
-offset without mismatch is within 0.05 mV of the figure from the leaf cells
-alone at each corner.
+and the joint (``signoff run signoff/mixer.toml`` in ``.ci/run`` on commit
+a0201e4, flat extraction of the whole layout). With the wires between the
+cells the offset without mismatch is within 0.05 mV of the figure from the
+leaf cells alone at each corner (the same CI run's mixer.toml and
+thuvex.toml idle figures).
 
 .. image:: layout_thuvex.png
 

@@ -217,11 +217,13 @@ signoff/thuvex.toml`` on commit 8e1879f).
 
 With every cell drawn the idle bench became the largest cost of CI, so its
 window moved to 12 to 18 ns and its run to 18 ns. Read again from the 100 ns
-runs of the settle bench in ``.ci/run`` on commit f232f94, the 12 to 18 ns
+runs of the settle bench in ``.ci/run`` on commit f232f94 (lo_limiter,
+bias_tree and if_buffer then on their schematics), the 12 to 18 ns
 window differs from the end by 0.06 mV at tt, 0.10 mV at ss_hot, 0.18 mV at
 ss_cold and 0.02 mV at ff_cold, against 0.03, 0.02, 0.12 and 0.002 mV for 16
 to 22 ns and 0.38 mV at ss_cold for 10 to 16 ns. The settle bench now holds
-the 12 to 18 ns window against the 0.5 mV row at every corner.
+the 12 to 18 ns window against the 0.5 mV row at every corner: 0.20 mV at
+worst (ss_cold) with every cell extracted, ``.ci/run`` on commit a0201e4.
 
 Common-source gate above the highest supply
 -------------------------------------------
@@ -870,12 +872,19 @@ The schematic lo_limiter carried 5 fF on each drain and gate and 3 fF on its
 tail as estimated wire loads, and r_load_p was 1.7 % shorter than r_load_n
 (3.54 um against 3.6 um). The drawn cell splits each load into four parallel
 0.5 um segments placed in the pair's order, and its extraction puts 18.6 fF
-on the tail (6.2 fF to each drain) and 13.6 fF on each drain. With the drawn
+on the tail (6.2 fF to each drain) and 13.6 fF on each drain (``signoff extract
+signoff/lo_limiter.toml lo_limiter`` on the cell's first drawing, commit
+1997a15). With the drawn
 limiter extracted and the other two new cells still on their schematics,
 ``signoff sim benches/crossings.toml idle --corner ss_cold_bcs --samples 0``
 gave 5.54 mV of offset without mismatch in the high-linearity range, over the
 5 mV row. The attempts, each read at the four corners with ``signoff sim
-signoff/thuvex.toml idle --samples 0`` and at the five crossings:
+signoff/thuvex.toml idle --samples 0`` and at the five crossings with
+``signoff sim benches/crossings.toml idle --samples 0``, outside CI: the
+first two on the limiter's own branch, between commits 1997a15 and a69d3e9 (with
+if_buffer and bias_tree still schematics with their wire loads), the 3.50 um
+run with every cell extracted on the merge of the redrawn if_buffer
+(0b7db9f), and the 3.505 um run on commit be6fbfe:
 
 .. list-table::
    :header-rows: 1
@@ -899,9 +908,10 @@ signoff/thuvex.toml idle --samples 0`` and at the five crossings:
 3.505 um centres the spread, but its segments end off the 10 nm grid that
 their extension-block marks are drawn on, so KLayout's Rppd.d fails by 2.5 nm
 at each p segment. 3.50 um, 2.8 % shorter than r_load_n, is built. On the
-drawn whole mixer (signoff/mixer.toml, with the wires between the cells) the
-offset without mismatch is within 0.05 mV of the leaf cells' figure at each
-corner, -4.44 mV at worst (ss_cold, high gain).
+drawn whole mixer (signoff/mixer.toml, with the wires between the cells,
+``.ci/run`` on commit a0201e4) the offset without mismatch is within 0.05 mV
+of the leaf cells' figure at each corner, -4.44 mV at worst (ss_cold, high
+gain).
 
 Extracted follower fingers in the run time
 ------------------------------------------
@@ -917,8 +927,34 @@ on its schematic and 35 s with lo_limiter, if_buffer and bias_tree on their
 schematics. The idle bench runs 124 times in CI, which already took 28.6 of
 its 30 minutes. The followers are now 8 fingers of 10 um and the output
 switches 16 fingers of 10 um a side, 60 instances in all with the dummies,
-and the follower gain rose by 0.06 to 0.29 dB over the corners (block bench,
+and the follower gain rose by 0.06 to 0.29 dB over the corners (``signoff run
+signoff/if_buffer.toml`` on the extracted cell, commits b0183dd and c022819,
 -1.52 dB at worst, ss_cold).
+
+Whole-mixer drawing, first pass
+-------------------------------
+
+The first layout/thuvex.tcl failed signoff/mixer.toml in two ways. The metal1
+strap from bias_tree's ring to rf_gm's started 0.02 um short of the ring's
+metal, so KLayout reported M1.b there and bias_tree's ring reached the rest
+of vss only through the substrate; signoff's LVS refused the device at
+(-77.8, 50.9) that the ring feeds, although netgen matched the netlists. The
+strap now starts inside the ring. The via stacks that tie the LO shields to
+ground were 0.3 um square, under the 0.144 um2 area of M2.d and M3.d, and
+are 0.4 um square now. Both were found by ``signoff run signoff/mixer.toml
+--only drc,lvs,pex`` on the first drawing, before commit bdf25b4.
+
+Fault hidden by the drawn cell
+------------------------------
+
+The enable_inverter fault patched only bias_tree's schematic. With the cell
+simulated from its layout, the patched schematic reaches LVS but not the
+standby bench, so the fault would no longer have been caught. The patch now
+also takes m_iref_switch's gate from the disable track in
+layout/bias_tree.tcl and draws that track 2 um longer to reach it. A scratch
+worktree with the patch applied passes LVS and DRC of bias_tree.toml and
+reads 723 uA of standby at tt (``signoff sim signoff/thuvex.toml standby
+--corner tt`` on commit be6fbfe with the patch), as the schematic fault did.
 
 CI over its budget with every cell drawn
 ----------------------------------------

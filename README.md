@@ -17,7 +17,7 @@ Thuvex is an inductorless 2.44 GHz down-conversion mixer IP for the receiver of 
 
 ## Results
 
-Figures with every cell extracted from its layout, settled, from `signoff run signoff/thuvex.toml` in `.ci/run` on commit a0201e4 (SIGNOFF OPEN: 20 of 21 rows met and 4 of 4 faults caught, with the standby stress at ff_cold listed in signoff/pending; every other configuration SIGNOFF PASS). The mismatch rows take 30 fixed seeds. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. The balun figures are read at the balun's outputs (lop, lon), and the gate figures at the switch gates (gatep, gaten).
+Figures with every cell extracted from its layout, settled, from `signoff run signoff/thuvex.toml` and, for the two rows that name it, `signoff run signoff/mixer.toml` (the drawn whole mixer extracted flat), both in `.ci/run` on commit a0201e4 (thuvex.toml SIGNOFF OPEN: 20 of 21 rows met and 4 of 4 faults caught, with the standby stress at ff_cold listed in signoff/pending; every other configuration SIGNOFF PASS). The mismatch rows take 30 fixed seeds. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. The balun figures are read at the balun's outputs (lop, lon), and the gate figures at the switch gates (gatep, gaten).
 
 | Figure | tt | Worst corner | Limit |
 |---|---|---|---|
@@ -48,7 +48,7 @@ Figures with every cell extracted from its layout, settled, from `signoff run si
 
 The offset's sample standard deviation over the 30 seeds is 6.3 to 7.9 mV per range, and the worst sample is 19.4 mV at ss_cold, 14.9 mV at tt, 14.5 mV at ss_hot and 13.7 mV at ff_cold (a scratch reading of the run's idle figures); doc/design_notes.rst says why it is wider than the 4.4 to 5.6 mV of the runs before the power-down. The zero-IF gain takes the RF-off run's pin phasor off the RF pin, so that the LO leakage there is not counted as RF.
 
-The whole mixer is drawn as one layout of 214 by 352 um (75,341 um2), with the six cells placed down the LO path and every port on an edge (doc/datasheet.rst, Layout). Its own configuration, signoff/mixer.toml, passes DRC and LVS and holds the offset without mismatch, with the wires between the cells, at every corner (1.48 to 4.44 mV), and the mirror-pair capacitances of lop/lon and gatep/gaten over the whole path (0.08 fF worst, lop and lon to vsw). The tail carries 36.7 fF of extracted wiring.
+The whole mixer is drawn as one layout of 214 by 352 um (75,341 um2), with the six cells placed down the LO path and every port on an edge (doc/datasheet.rst, Layout). Its own configuration, signoff/mixer.toml, passes DRC and LVS and holds the offset without mismatch, with the wires between the cells, at every corner (1.48 to 4.44 mV), and the mirror-pair capacitances of lop/lon and gatep/gaten over the whole path (0.08 fF worst, lop and lon to vsw). The tail carries 36.7 fF of extracted wiring. These figures come from the mixer.toml run in `.ci/run` on commit a0201e4, on the flat extraction of the whole layout.
 
 The model row comes from the same run (fit on the extracted cells, model minus transistors, +0.15 to +0.53 dB in the high-gain range and -0.10 to +0.43 dB in the high-linearity range). The two-tone IIP3 at tt is -4.1 dBm (high gain) and +3.0 dBm (high linearity) per tone (runs/iip3.txt), and the gain holds within 0.2 dB for an LO from -6 to +3 dBm (runs/lo_drive.txt), both recorded on commit e8417a2 with every cell extracted. doc/datasheet.rst gives every figure with its run.
 
@@ -94,7 +94,7 @@ and the tests, the same as CI, are:
 | check-measure | tcltest suites of tcl/measure.tcl, tcl/fit.tcl and tcl/model.tcl, tcl/twotone.tcl, tcl/plots.tcl, tcl/symmetry.tcl and tcl/rules.tcl on cases in tests/cases and generated ones |
 | check-rules | LU.b and the wide-metal spacing measured by tcl/rules.tcl on a flat copy of each cell and of the whole mixer |
 | test | all of the above, then `signoff run` on each configuration |
-| block-lo_balun, block-switch_pair, block-rf_gm, block-if_buffer, block-bias_tree | the block's own bench at tt on its extracted cell |
+| block-lo_balun, block-lo_limiter, block-switch_pair, block-rf_gm, block-if_buffer, block-bias_tree | the block's own bench at tt on its extracted cell |
 | if2mhz | 2 MHz IF run at tt, recorded in runs/if2mhz.txt |
 | wake | wake-up at tt with the LO on, enable and iref raised together, recorded in runs/wake.txt and plotted in doc/wake.png |
 | standby-long | the standby bench at ff_cold with 500 ns of LO left on in power-down, recorded in runs/standby_long.txt |
@@ -124,7 +124,7 @@ ngspice 45 with the kit's OSDI models, OpenVAF, xschem, Magic, netgen, Tcl 8.6 w
 | xschem/ | leaf schematics and symbols, thuvex.sym (the whole mixer, netlisted from netlist/thuvex.spice), and xschemrc |
 | netlist/ | thuvex.spice, the top level |
 | model/ | thuvex.va, the Verilog-A model of the whole mixer |
-| layout/ | Magic scripts of the six cells and of the whole mixer (thuvex.tcl), and marks.tcl, which adds the resistor marker layers to the GDS |
+| layout/ | Magic scripts of the six cells and of the whole mixer (thuvex.tcl), draw.tcl with the drawing helpers that switch_pair, lo_limiter and thuvex share, and marks.tcl, which adds the resistor marker layers to the GDS |
 | benches/ | zeroif, compress, idle, settle and noise decks, the standby, wake and match decks, the LO-on wake deck wake_lo.sp and the header of the long standby run standby_long.sp, the 2 MHz IF deck, the two-tone deck iip3.sp, the gain sweep gain_power.sp, the whole-mixer idle deck mixer_idle.sp, the block benches in blocks/, the model's block benches in model/ with iip3_model.toml, the LO drive deck lo_drive.sp, the drawn testbench in example/, and crossings.toml |
 | tcl/ | measure.tcl (raw file reader and figures), model.tcl and fit.tcl (the model's block fit and comparison), twotone.tcl (two-tone intercept and gain against input power), noise.tcl (noise figure estimate), symmetry.tcl (mirror-pair capacitances), rules.tcl and flatten.tcl (rule measurement), redraw.tcl, plots.tcl (datasheet plots) |
 | tests/ | tcltest suites, their cases and generators, fault patches |
