@@ -70,10 +70,15 @@ Parameter                       Minimum  Typical  Maximum  Unit
 Supply vdd                      1.08     1.2      1.32     V
 Temperature                     -20      27       85       C
 RF and LO frequency                      2.44              GHz
-LO available power from 50 ohm  -6       0        +3       dBm
+LO available power from 50 ohm           0                 dBm
 Reference current into iref              50                uA
 IF load per leg                          1 pF and 10 kohm
 =============================== ======== ======== ======== ======
+
+The tables hold at an LO of 0 dBm. Only the gain is characterised from -6 to
++3 dBm (LO drive). At +3 dBm the balun phase error exceeds 6 deg and the
+balun's common-gate sink sees more than 1.32 V, and at -6 dBm the IF offset
+without mismatch exceeds 5 mV.
 
 The corners of the characterisation are tt (1.2 V, 27 C), ss_hot (1.08 V,
 85 C, bcs resistors, wcs capacitors), ss_cold (1.08 V, -20 C, wcs passives)
@@ -218,6 +223,8 @@ High-gain gain   16.19     16.33     16.39     16.38     dB
 High-linearity   6.38      6.48      6.51      6.49      dB
 Gain step        9.81      9.85      9.88      9.89      dB
 ================ ========= ========= ========= ========= ======
+
+The other rows are characterised at 0 dBm only.
 
 Power-down
 ~~~~~~~~~~

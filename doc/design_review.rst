@@ -258,6 +258,13 @@ extracted.
        schematic), signoff/lo_limiter.toml, if_buffer.toml and
        bias_tree.toml, and signoff/mixer.toml with the offset without
        mismatch and the symmetry over the whole path.
+   * - R20
+     - The LO was rated from -6 to +3 dBm but characterised there for its
+       gain alone.
+     - medium
+     - The datasheet rates the LO at 0 dBm and states only the gain from -6
+       to +3 dBm.
+     - make lo-drive (gain only)
 
 The replica cascodes in bias_tree close a local loop around each replica
 finger, which the plan did not have. A step of iref from 0 to 50 uA was run
